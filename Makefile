@@ -1,0 +1,82 @@
+#------------------------------------------------------------------------------
+# Makefile  robrail build, netlist, benches and tests
+#------------------------------------------------------------------------------
+PYTHON   ?= python3
+XSCHEM   ?= xschem
+IVERILOG ?= iverilog
+VVP      ?= vvp
+CONFIG   := signoff/robrail.toml
+CORNER   ?= tt
+
+RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
+SYMBOLS  := $(wildcard xschem/*.sym)
+
+.PHONY: all rtl netlist stimulus check-netlist check-stimulus test-python test-rtl test demo signoff clean
+
+all: rtl netlist
+
+# sequencer for d_cosim
+rtl: build/rtl/robrail_cosim.vvp
+
+build/rtl/robrail_cosim.vvp: $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# top-level netlist from the xschem schematic
+netlist: netlist/robrail.spice
+
+netlist/robrail.spice: xschem/robrail.sch $(SYMBOLS) xschem/xschemrc
+	mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/xschem xschem/robrail.sch
+	test -s build/xschem/robrail.spice
+	{ echo '* robrail top level, generated from xschem/robrail.sch by "make netlist"; do not edit.'; \
+	  sed -e 's|$(CURDIR)/||' build/xschem/robrail.spice; } > $@
+
+xschem/robrail.sch $(SYMBOLS): xschem/make_top.py
+	$(PYTHON) xschem/make_top.py
+
+stimulus:
+	$(PYTHON) benches/stim.py
+
+# CI: generated files must equal what their generators make now
+check-netlist:
+	$(PYTHON) xschem/make_top.py
+	mkdir -p build
+	cp netlist/robrail.spice build/robrail.spice.committed
+	$(MAKE) --no-print-directory -B netlist/robrail.spice
+	diff -u build/robrail.spice.committed netlist/robrail.spice
+	git diff --exit-code -- xschem netlist
+
+check-stimulus:
+	$(PYTHON) benches/stim.py
+	git diff --exit-code -- benches/include
+
+
+# tests
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: $(RTL) tests/rtl/tb_robrail_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o build/rtl/tb_robrail_seq.vvp rtl/robrail_seq.sv tests/rtl/tb_robrail_seq.sv
+	$(VVP) -n build/rtl/tb_robrail_seq.vvp | tee build/rtl/tb_robrail_seq.log
+	grep -q ' 0 failed' build/rtl/tb_robrail_seq.log
+
+test:
+	bash .ci/run
+
+# the whole DAC at tt on a short code sequence, with a plot of OUT
+demo: all
+	$(PYTHON) tools/demo.py
+
+# one bench at one corner while designing: make sim BENCH=step CORNER=tt
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

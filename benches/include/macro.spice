@@ -1,0 +1,29 @@
+*------------------------------------------------------------------------------
+* macro.spice  supplies, tester, sequencer, macro and load
+*------------------------------------------------------------------------------
+* Shared by the whole-macro decks.  The deck includes the stimulus (subcircuit
+* stim), the sequencer wrapper and the top level before this file.
+
+* supplies through their source impedance
+Vvdd  vdd_s  0 {vdd}
+Rvdd  vdd_s  vdd 0.5
+Vvref vref_s 0 {vdd}
+Rvref vref_s vref 5
+Cvref vref 0 100p
+Vvddl vddl_s 0 {vddl}
+Rvddl vddl_s vddl 0.5
+
+* tester and sequencer
+Xstim clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0 vddl 0 stim
+Xlogic clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n vddl 0 robrail_logic
+
+* macro with its 5 pF load
+Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n robrail
+Cload out 0 5p
+
+* reltol = 1e-4: with the default the solver stopped sweeps and handover with
+* "timestep too small".  rshunt: 1 TOhm from every node gives the power-down
+* operating point a DC path through opened dividers; it adds about 2 pA on T,
+* far under the droop budget.
+.option method=gear reltol=1e-4 klu rshunt=1e12

@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# figures.py  figures of the whole-macro benches from their waveforms
+#------------------------------------------------------------------------------
+"""python3 benches/post/figures.py BENCH
+
+Runs after a deck (signoff's post step), in the project root, and reads the
+waveform that the deck wrote with wrdata into $SIGNOFF_DIR.  The sample times
+and codes come from the bench's schedule in benches/stim.py.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+from measure import (MeasureError, dnl, edges, inl_endpoint, read_wrdata, report,
+                     reversals, sample, settle_time, slew, worst)
+from stim import schedule
+
+
+def environment():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"signoff environment incomplete: {error}")
+    return Path(folder), vdd
+
+
+def marks(bench, label=None):
+    rows = [m for m in schedule(bench).samples if label is None or m[2] == label]
+    if not rows:
+        raise MeasureError(f"{bench}: no sample marks{' labelled ' + label if label else ''}")
+    return np.array([m[0] for m in rows]), np.array([m[1] for m in rows])
+
+
+def absolute_errors(codes, levels, vdd, lsb):
+    """Level against code/256 of VDD, in LSB, at codes 128 and 255 where measured."""
+    figures = {}
+    for code in (128, 255):
+        hits = np.nonzero(codes == code)[0]
+        if hits.size:
+            figures[f"err{code}_lsb"] = (levels[hits[0]] - code * vdd / 256) / lsb
+    return figures
+
+
+def sweep(folder, vdd, bench):
+    time, wave = read_wrdata(folder / f"{bench}.txt", ["out", "seln"])
+    lsb = vdd / 256
+    at, codes = marks(bench)
+    levels = sample(time, wave["out"], at)
+    steps = dnl(codes, levels, lsb)
+    selection = sample(time, wave["seln"], at) > vdd / 2
+    changes = np.nonzero(np.diff(selection.astype(int)))[0]
+    figures = {"dnl_lsb": worst(steps), "dnl_max_lsb": steps.max(), "dnl_min_lsb": steps.min(),
+               "reversals": reversals(codes, levels), "handovers": len(changes)}
+    for index, change in enumerate(changes[:2]):
+        figures[f"handover{index}_code"] = codes[change + 1]
+        figures[f"handover{index}_dnl_lsb"] = steps[change]
+    figures.update(absolute_errors(codes, levels, vdd, lsb))
+    return figures
+
+
+def carry(folder, vdd):
+    time, wave = read_wrdata(folder / "carry.txt", ["out", "seln"])
+    lsb = vdd / 256
+    rows = schedule("carry").samples
+    figures, worst_steps = {}, []
+    for label in dict.fromkeys(m[2] for m in rows):
+        at = np.array([m[0] for m in rows if m[2] == label])
+        codes = np.array([m[1] for m in rows if m[2] == label])
+        levels = sample(time, wave["out"], at)
+        steps = dnl(codes, levels, lsb)
+        selection = sample(time, wave["seln"], at) > vdd / 2
+        follower = label.split("/")[1]
+        if np.any(selection != (follower == "ampn")):
+            raise MeasureError(f"carry window {label}: the held follower did not drive")
+        code = label.split("/")[0]
+        figures[f"dnl_{code}_{follower}_up_lsb"] = steps[0]
+        figures[f"dnl_{code}_{follower}_down_lsb"] = steps[1]
+        worst_steps += list(steps)
+    figures = {"dnl_lsb": worst(worst_steps), **figures}
+    return figures
+
+
+def handover(folder, vdd):
+    time, wave = read_wrdata(folder / "handover.txt", ["out", "seln", "rst"])
+    lsb = vdd / 256
+    at, codes = marks("handover")
+    levels = sample(time, wave["out"], at)
+    steps = dnl(codes, levels, lsb)
+    selection = sample(time, wave["seln"], at) > vdd / 2
+    changes = np.nonzero(np.diff(selection.astype(int)))[0]
+    if changes.size == 0:
+        raise MeasureError("handover: the selection never changed in the window")
+    # latch changes within each update, counted between successive samples
+    seln_edges = np.sort(np.concatenate([edges(time, wave["seln"], vdd / 2, True),
+                                         edges(time, wave["seln"], vdd / 2, False)]))
+    per_update = np.histogram(seln_edges, bins=at)[0] if seln_edges.size else np.zeros(1)
+    # lowest OUT during each reset pulse
+    rst_on = edges(time, wave["rst"], vdd / 2, True)
+    rst_off = edges(time, wave["rst"], vdd / 2, False)
+    dips = []
+    for start in rst_on:
+        later = rst_off[rst_off > start]
+        if later.size:
+            stop = later[0] + 100e-9
+            window = (time >= start) & (time <= stop)
+            if window.any():
+                before = sample(time, wave["out"], start)[0]
+                dips.append(before - wave["out"][window].min())
+    figures = {"dnl_lsb": worst(steps[changes]), "reversals": reversals(codes, levels),
+               "max_latch_changes": int(per_update.max()),
+               "reset_dip_max_v": max(dips) if dips else float("nan")}
+    for change in changes:
+        direction = "up" if codes[change + 1] > codes[change] else "down"
+        figures[f"code_{direction}"] = codes[change + 1]
+        figures[f"dnl_{direction}_lsb"] = steps[change]
+    return figures
+
+
+def major(folder, vdd):
+    time, wave = read_wrdata(folder / "major.txt", ["out"])
+    lsb = vdd / 256
+    at, codes = marks("major")
+    levels = sample(time, wave["out"], at)
+    inl = inl_endpoint(list(codes), levels, lsb, 8, 248)
+    figures = {"inl_lsb": worst(inl)}
+    figures.update({f"inl_{code}_lsb": value for code, value in zip(codes, inl)})
+    figures.update(absolute_errors(codes, levels, vdd, lsb))
+    return figures
+
+
+def step(folder, vdd):
+    time, wave = read_wrdata(folder / "step.txt", ["out"])
+    lsb = vdd / 256
+    rows = schedule("step").samples
+    figures = {}
+    for index, name in ((0, "rise"), (2, "fall")):
+        start, _, _ = rows[index]
+        settled_at = rows[index + 1][0]
+        final = sample(time, wave["out"], settled_at)[0]
+        window = (time >= start) & (time <= settled_at)
+        figures[f"t_{name}_us"] = settle_time(time[window], wave["out"][window], start,
+                                              final, lsb / 2) * 1e6
+        figures[f"slew_{name}_v_per_us"] = slew(time[window], wave["out"][window],
+                                                0.2 * vdd, 0.8 * vdd) * 1e-6
+    return figures
+
+
+def wake(folder, vdd):
+    time, wave = read_wrdata(folder / "wake.txt", ["out", "clamp"])
+    lsb = vdd / 256
+    rows = schedule("wake").samples
+    figures = {}
+    index = 0
+    while index < len(rows):
+        time_mark, code, label = rows[index]
+        if label == "loaded" and rows[index + 1][2] == "wake":
+            woke, settled = rows[index + 1][0], rows[index + 2][0]
+            final = sample(time, wave["out"], settled)[0]
+            loaded = sample(time, wave["out"], time_mark)[0]
+            window = time <= settled
+            t_settle = settle_time(time[window], wave["out"][window], woke, final, lsb / 2) * 1e6
+            if code == 128:
+                figures["t_settle_us"] = t_settle
+                figures["err128_lsb"] = (loaded - 128 * vdd / 256) / lsb
+                release = edges(time, wave["clamp"], vdd / 2, False)
+                release = release[release > woke]
+                if release.size:
+                    figures["clamp_release_ns"] = (release[0] - woke) * 1e9
+            figures[f"t_settle_{code}_us"] = t_settle
+            figures[f"wake_vs_load_{code}_lsb"] = (final - loaded) / lsb
+            index += 3
+        elif label == "loaded" and rows[index + 1][2] == "glitch":
+            settled = rows[index + 2][0]
+            final = sample(time, wave["out"], settled)[0]
+            loaded = sample(time, wave["out"], time_mark)[0]
+            figures[f"glitch_wake_{code}_lsb"] = (final - loaded) / lsb
+            index += 3
+        else:
+            raise MeasureError(f"wake: unexpected mark {label} at {time_mark}")
+    return figures
+
+
+def droop(folder, vdd):
+    time, wave = read_wrdata(folder / "droop.txt", ["out", "seln"])
+    lsb = vdd / 256
+    rows = schedule("droop").samples
+    figures, changes = {}, []
+    for start, end in zip(rows[0::2], rows[1::2]):
+        before, after = sample(time, wave["out"], [start[0], end[0]])
+        figures[f"droop_{start[1]}_lsb"] = abs(after - before) / lsb
+        window = (time >= start[0]) & (time <= end[0])
+        selection = wave["seln"][window] > vdd / 2
+        changes.append(int(np.count_nonzero(np.diff(selection.astype(int)))))
+    figures = {"droop_lsb": max(figures.values()), **figures,
+               "hold_latch_changes": max(changes)}
+    return figures
+
+
+def supply(folder, vdd):
+    time, wave = read_wrdata(folder / "supply.txt", ["ivdd", "ivref"])
+    rows = {label: t for t, _, label in schedule("supply").samples}
+    current = -(wave["ivdd"] + wave["ivref"])   # ngspice source currents are negative
+
+    def mean(start, stop):
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError("supply: averaging window holds no samples")
+        return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+    return {"active_ua": mean(rows["active_start"], rows["active_end"]) * 1e6,
+            "sleep_ua": mean(rows["sleep_start"], rows["sleep_end"]) * 1e6}
+
+
+def top(folder, vdd):
+    time, wave = read_wrdata(folder / "top.txt", ["out"])
+    lsb = vdd / 256
+    at, codes = marks("top")
+    levels = sample(time, wave["out"], at)
+    steps = dnl(codes, levels, lsb)
+    return {"dnl_lsb": worst(steps), "reversals": reversals(codes, levels),
+            **absolute_errors(codes, levels, vdd, lsb)}
+
+
+def tracked_range(vin, vout, vdd):
+    """Input range around VDD/2 where OUT - IN stays within 0.5 LSB of its mid value."""
+    lsb = vdd / 256
+    offset = vout - vin
+    middle = np.argmin(np.abs(vin - vdd / 2))
+    if abs(offset[middle]) > 0.1:
+        raise MeasureError(f"follower is {offset[middle]:.3f} V off at mid-supply")
+    inside = np.abs(offset - offset[middle]) <= lsb / 2
+    low = middle
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = middle
+    while high < len(vin) - 1 and inside[high + 1]:
+        high += 1
+    return vin[low], vin[high]
+
+
+def window(folder, vdd):
+    _, dc = read_wrdata(folder / "window_dc.txt", ["in", "outn", "outp"])
+    time, wave = read_wrdata(folder / "window_tran.txt", ["out", "seln"])
+    n_low, n_high = tracked_range(dc["in"], dc["outn"], vdd)
+    p_low, p_high = tracked_range(dc["in"], dc["outp"], vdd)
+    rises = edges(time, wave["seln"], vdd / 2, True)
+    falls = edges(time, wave["seln"], vdd / 2, False)
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"window: selection changed {rises.size} times up and "
+                           f"{falls.size} times down, expected once each")
+    vh = sample(time, wave["out"], rises)[0]
+    vl = sample(time, wave["out"], falls)[0]
+    return {"margin_low_mv": (vl - n_low) * 1e3, "margin_high_mv": (p_high - vh) * 1e3,
+            "vl_v": vl, "vh_v": vh, "hysteresis_mv": (vh - vl) * 1e3,
+            "ampn_low_v": n_low, "ampn_high_v": n_high,
+            "ampp_low_v": p_low, "ampp_high_v": p_high,
+            "offset_n_mid_mv": (np.interp(vdd / 2, dc["in"], dc["outn"]) - vdd / 2) * 1e3,
+            "offset_p_mid_mv": (np.interp(vdd / 2, dc["in"], dc["outp"]) - vdd / 2) * 1e3}
+
+
+def powerup(folder, vdd):
+    lsb = vdd / 256
+    rows = {label: (t, code) for t, code, label in schedule("powerup").samples}
+    time, wave = read_wrdata(folder / "powerup.txt", ["out", "pd", "enn", "enp"])
+    window = (time >= rows["missing_start"][0]) & (time <= rows["missing_end"][0])
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("powerup: no samples while VDDL is missing")
+    settled, code = rows["settled"]
+    return {"pd_min_v": wave["pd"][window].min(),
+            "enable_max_v": max(wave["enn"][window].max(), wave["enp"][window].max()),
+            "out_max_v": wave["out"][window].max(),
+            "final_err_lsb": (sample(time, wave["out"], settled)[0] - code * vdd / 256) / lsb}
+
+
+def charge(folder, vdd):
+    """Charge taken from T by the follower inputs, against T."""
+    time, wave = read_wrdata(folder / "charge.txt", ["src", "t"])
+    window = (time >= 2.0e-6) & (wave["t"] > 0.02 * vdd) & (wave["t"] < 0.98 * vdd)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("charge: too few samples on the ramp")
+    top = wave["t"][window]
+    charge = 8e-12 * (wave["src"][window] - top)
+    fit = np.polyfit(top, charge, 1)
+    residual = charge - np.polyval(fit, top)
+    lsb_charge = 8e-12 * vdd / 256
+    return {"q_span_fc": (charge.max() - charge.min()) * 1e15,
+            "c_linear_ff": fit[0] * 1e15,
+            "q_nonlinear_fc": (residual.max() - residual.min()) * 1e15,
+            "q_nonlinear_lsb": (residual.max() - residual.min()) / lsb_charge}
+
+
+BENCHES = {"sweep_up": lambda f, v: sweep(f, v, "sweep_up"),
+           "sweep_down": lambda f, v: sweep(f, v, "sweep_down"),
+           "carry": carry, "handover": handover, "major": major, "step": step,
+           "wake": wake, "droop": droop, "supply": supply, "top": top,
+           "window": window, "powerup": powerup, "charge": charge}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder, vdd = environment()
+        report(BENCHES[argv[1]](folder, vdd))
+    except MeasureError as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

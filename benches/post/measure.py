@@ -1,0 +1,183 @@
+#------------------------------------------------------------------------------
+# measure.py  waveform reading and DAC figures for the benches
+#------------------------------------------------------------------------------
+"""Measurements that the robrail benches print.
+
+Every function raises MeasureError when its input cannot give a figure, so a
+bench whose waveform is missing or garbled fails instead of printing a zero.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+
+def read_wrdata(path, names):
+    """Reads an ngspice wrdata file of len(names) vectors: columns t v t v ...
+
+    Returns (time, {name: values}).
+    """
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
+                                   f"expected {2 * len(names)}")
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def sample(time, values, at):
+    """Linear interpolation of a waveform at the given times."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError(f"sample time outside the waveform "
+                           f"({at.min():.3e} to {at.max():.3e} s)")
+    return np.interp(at, time, values)
+
+
+def edges(time, values, threshold, rising=True):
+    """Times at which the waveform crosses threshold in the given direction."""
+    above = values > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+# ---------------------------------------------------------------- linearity
+
+def worst(values):
+    """The entry of largest magnitude, with its sign; the first such on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def steps_lsb(levels, lsb):
+    """Code-to-code steps in LSB, in the order that the codes were applied."""
+    if lsb <= 0:
+        raise MeasureError(f"LSB must be positive, got {lsb}")
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2:
+        raise MeasureError("need at least two levels for a step")
+    return np.diff(levels) / lsb
+
+
+def dnl(codes, levels, lsb):
+    """DNL of each step between successive applied codes, in LSB.
+
+    The step is divided by its code difference, so an upward and a downward
+    ramp give the same sign for the same error: DNL = dV/(dcode*LSB) - 1.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape:
+        raise MeasureError("codes and levels differ in length")
+    dcode = np.diff(codes)
+    if np.any(dcode == 0):
+        raise MeasureError("two successive samples with the same code")
+    return np.diff(levels) / (dcode * lsb) - 1.0
+
+
+def reversals(codes, levels):
+    """Count of steps whose output moves against the code."""
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    return int(np.sum(np.sign(np.diff(levels)) * np.sign(np.diff(codes)) < 0))
+
+
+def inl_endpoint(codes, levels, lsb, first, last):
+    """INL in LSB against the straight line through codes first and last."""
+    codes = list(codes)
+    if first not in codes or last not in codes:
+        raise MeasureError(f"end-point codes {first} and {last} must both be measured")
+    levels = np.asarray(levels, dtype=float)
+    v_first, v_last = levels[codes.index(first)], levels[codes.index(last)]
+    slope = (v_last - v_first) / (last - first)
+    if slope <= 0:
+        raise MeasureError("end-point line does not rise")
+    line = v_first + slope * (np.asarray(codes, dtype=float) - first)
+    return (levels - line) / lsb
+
+
+# ---------------------------------------------------------------- time
+
+def settle_time(time, values, start, final, band):
+    """Time from start until the waveform last leaves final +- band."""
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    window = time >= start
+    if not np.any(window):
+        raise MeasureError("start time after the end of the waveform")
+    t, v = time[window], values[window]
+    outside = np.abs(v - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        raise MeasureError("waveform has not settled by its end")
+    # interpolate the last crossing into the band
+    v0, v1 = v[last], v[last + 1]
+    edge = final + math.copysign(band, v0 - final)
+    t_cross = t[last] + (edge - v0) * (t[last + 1] - t[last]) / (v1 - v0)
+    return float(t_cross - start)
+
+
+def slew(time, values, low, high):
+    """Slew rate in V/s between the levels low and high (10-90 style).
+
+    Positive for a rising edge, negative for a falling one: the first crossing
+    of each level after the waveform leaves its start decides the direction.
+    """
+    if high <= low:
+        raise MeasureError("slew levels must satisfy low < high")
+    up_low, up_high = edges(time, values, low, True), edges(time, values, high, True)
+    down_high, down_low = edges(time, values, high, False), edges(time, values, low, False)
+    candidates = []
+    if up_low.size and up_high.size and up_high[up_high > up_low[0]].size:
+        t_high = up_high[up_high > up_low[0]][0]
+        candidates.append((up_low[0], (high - low) / (t_high - up_low[0])))
+    if down_high.size and down_low.size and down_low[down_low > down_high[0]].size:
+        t_low = down_low[down_low > down_high[0]][0]
+        candidates.append((down_high[0], -(high - low) / (t_low - down_high[0])))
+    if not candidates:
+        raise MeasureError("no complete edge between the slew levels")
+    return float(min(candidates)[1])
+
+
+# ---------------------------------------------------------------- printing
+
+def report(figures, stream=sys.stdout):
+    """Prints figures as 'name = value', the form the sign-off reads."""
+    for name, value in figures.items():
+        if value is None or not math.isfinite(float(value)):
+            raise MeasureError(f"figure {name} has no finite value")
+        stream.write(f"{name} = {float(value):.6g}\n")

@@ -1,0 +1,61 @@
+*------------------------------------------------------------------------------
+* ampn.spice  NMOS-input class-AB Miller follower
+*------------------------------------------------------------------------------
+.subckt ampn INP INN OUT ENA ENAB VBN VBP VDD VSS
+
+* input pair
+xm1   x    INP  tail VSS sg13_hv_nmos w=20u l=5u ng=2     $ 100 um2 for offset, moderate inversion sets GBW
+xm2   d2   INN  tail VSS sg13_hv_nmos w=20u l=5u ng=2     $ matches xm1
+xmt   tail VBN  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2     $ 10 units, 20 uA tail
+
+* mirror load, weak inversion and degenerated to keep VSG low at the top of the range
+xm3   d2   d2   s3   VDD sg13_hv_pmos w=40u l=1.5u ng=4   $ 60 um2 for offset
+xm4   x    d2   s4   VDD sg13_hv_pmos w=40.56u l=1.5u ng=4 $ 1.4% wider cancels the VDS step from xm3 at tt
+xr3   VDD  s3   VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts the mirror's offset share
+xr4   VDD  s4   VSS      rppd w=1u l=38u                  $ matches xr3
+
+* class-AB bias, PMOS side
+xmbp1 na   na   VDD  VDD sg13_hv_pmos w=7.2u l=0.5u       $ 1/20 replica of xmp
+xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=4u l=2u           $ 2x replica of xmcp
+xmbps vbcp VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ 1 unit, 2 uA
+
+* class-AB bias, NMOS side
+xmbn1 nb   nb   VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ 1/20 replica of xmn
+xmbn2 vbcn vbcn nb   VSS sg13_hv_nmos w=2u l=2u           $ 2x replica of xmcn
+xmbns vbcn VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ 1 unit, 2 uA
+
+* floating class-AB control
+* Source and sink are four units each, two in series, to halve the mismatch
+* that the floating pair's current adds to the input offset.
+xmit1 x    VBP  xm   VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmit2 x    VBP  xm   VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmit3 xm   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmit4 xm   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmcp  y    vbcp x    VDD sg13_hv_pmos w=2u l=2u           $ half of xmbp2 at 1 uA
+xmcn  x    vbcn y    VSS sg13_hv_nmos w=1u l=2u           $ half of xmbn2 at 1 uA
+xmib1 y    VBN  ym   VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmib2 y    VBN  ym   VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmib3 ym   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmib4 ym   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
+
+* output stage
+xmp   OUT  gp   VDD  VDD sg13_hv_pmos w=144u l=0.5u ng=24 $ 40 uA, wide for 5 mV to VDD at the class-AB floor of 20 uA
+xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=20u l=0.5u ng=4   $ 40 uA near weak inversion, short L keeps the gate small
+
+* Miller compensation on the first stage's output only. A second capacitor on
+* the other output gate would need more slewing current than the floating pair has.
+xcc   cx   OUT  cap_cmim w=25.2u l=25.2u                  $ 0.95 pF, slew over 10 V/us at 0.6 of the unit current
+xrz   x    cx   VSS  rppd w=1u l=40u                      $ 10.5 kOhm, zero near the output pole
+
+* park: the output gates go to their off rails through the gate switches while
+* x and y are held at the class-AB replica voltages, so the compensation
+* capacitor keeps its operating charge and enabling starts near balance
+xtgp1 x    ENA  gp   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch, 0.5 ns with the gate of xmp
+xtgp2 x    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u
+xtgn1 y    ENA  gn   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch
+xtgn2 y    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u
+xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.5u         $ xmp off
+xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ xmn off
+xsx   x    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ x held at the replica of the xmp gate
+xsy   y    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ y held at the replica of the xmn gate
+.ends ampn

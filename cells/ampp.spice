@@ -1,0 +1,61 @@
+*------------------------------------------------------------------------------
+* ampp.spice  PMOS-input class-AB Miller follower
+*------------------------------------------------------------------------------
+.subckt ampp INP INN OUT ENA ENAB VBN VBP VDD VSS
+
+* input pair, bulk on the common source so its gate charge follows the input
+xm1   x    INP  tail tail sg13_hv_pmos w=30u l=3.3u ng=2  $ 100 um2 for offset, moderate inversion sets GBW
+xm2   d2   INN  tail tail sg13_hv_pmos w=30u l=3.3u ng=2  $ matches xm1
+xmt   tail VBP  VDD  VDD  sg13_hv_pmos w=40u l=4u ng=4    $ 10 units, 20 uA tail
+
+* mirror load, weak inversion and degenerated to keep VGS low at the bottom of the range
+xm3   d2   d2   s3   VSS sg13_hv_nmos w=80u l=2u ng=8     $ 160 um2 for offset, low VGS
+xm4   x    d2   s4   VSS sg13_hv_nmos w=80.72u l=2u ng=8  $ 0.9% wider cancels the VDS step from xm3 at tt
+xr3   s3   VSS  VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts the mirror's offset share
+xr4   s4   VSS  VSS      rppd w=1u l=38u                  $ matches xr3
+
+* class-AB bias, PMOS side
+xmbp1 na   na   VDD  VDD sg13_hv_pmos w=2.4u l=0.5u       $ 1/20 replica of xmp
+xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=4u l=2u           $ 2x replica of xmcp
+xmbps vbcp VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ 1 unit, 2 uA
+
+* class-AB bias, NMOS side
+xmbn1 nb   nb   VSS  VSS sg13_hv_nmos w=5.2u l=0.5u         $ 1/20 replica of xmn
+xmbn2 vbcn vbcn nb   VSS sg13_hv_nmos w=2u l=2u           $ 2x replica of xmcn
+xmbns vbcn VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ 1 unit, 2 uA
+
+* floating class-AB control
+* Source and sink are four units each, two in series, to halve the mismatch
+* that the floating pair's current adds to the input offset.
+xmib1 y    VBP  ym   VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmib2 y    VBP  ym   VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmib3 ym   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmib4 ym   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
+xmcp  x    vbcp y    VDD sg13_hv_pmos w=2u l=2u           $ half of xmbp2 at 1 uA
+xmcn  y    vbcn x    VSS sg13_hv_nmos w=1u l=2u           $ half of xmbn2 at 1 uA
+xmit1 x    VBN  xm   VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmit2 x    VBN  xm   VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmit3 xm   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
+xmit4 xm   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
+
+* output stage
+xmp   OUT  gp   VDD  VDD sg13_hv_pmos w=48u l=0.5u ng=8   $ 40 uA near weak inversion, short L keeps the gate small
+xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=104u l=0.5u ng=20  $ 40 uA, wide for 5 mV to VSS at the class-AB floor of 20 uA
+
+* Miller compensation on the first stage's output only. A second capacitor on
+* the other output gate would need more slewing current than the floating pair has.
+xcc   cx   OUT  cap_cmim w=23.1u l=23.1u                  $ 0.8 pF, slew over 10 V/us at 0.6 of the unit current
+xrz   x    cx   VSS  rppd w=1u l=50u                      $ 13 kOhm, zero near the output pole
+
+* park: the output gates go to their off rails through the gate switches while
+* x and y are held at the class-AB replica voltages, so the compensation
+* capacitor keeps its operating charge and enabling starts near balance
+xtgn1 x    ENA  gn   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch, 0.5 ns with the gate of xmn
+xtgn2 x    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u
+xtgp1 y    ENA  gp   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch
+xtgp2 y    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u
+xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.5u         $ xmp off
+xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ xmn off
+xsx   x    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ x held at the replica of the xmn gate
+xsy   y    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ y held at the replica of the xmp gate
+.ends ampp

@@ -1,0 +1,188 @@
+//------------------------------------------------------------------------------
+// tb_robrail_seq.sv  self-checking sequencer testbench
+//------------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_robrail_seq;
+
+    logic       clk = 0, clk_run = 1;
+    logic       rstn = 1, en = 1, load = 0, tm = 0, tck = 0, tdir = 1;
+    logic [1:0] tsel = 2'b00;
+    logic [7:0] d = 8'd0;
+    wire  [7:0] b;
+    wire        rst_n, trk, fn, fp, pd_n;
+
+    int failures = 0;
+    int checks   = 0;
+
+    robrail_seq dut (.*);
+
+    // 50 MHz clock that can stop
+    always #10 if (clk_run) clk = ~clk;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %0t ns: %s", $time, what);
+    endtask
+
+    task automatic check(input logic ok, input string what);
+        checks++;
+        if (!ok) fail(what);
+    endtask
+
+    // Outputs must never be unknown once RSTN has been applied
+    always @(negedge clk)
+        if (^{b, rst_n, trk, fn, fp, pd_n} === 1'bx) fail("unknown output");
+
+    // one update, counted in CLK cycles at the falling edge
+    task automatic expect_update(input logic [7:0] code, input logic wake,
+                                 input logic exp_fn, input logic exp_fp);
+        int n;
+        n = 0;
+        if (wake) begin
+            while (pd_n !== 1'b1 && n < 200) begin @(negedge clk); n++; end
+            check(pd_n === 1'b1, "wake: PD never released");
+            n = 0;
+            while (trk !== 1'b1 && n < 60) begin
+                @(negedge clk); n++;
+                if (n <= 2) check(rst_n === 1'b0, "wake: reset shorter than two cycles");
+                if (b !== 8'd0 && b !== code) fail("wake: wrong code on the array");
+                if (b !== 8'd0 && rst_n !== 1'b1) fail("wake: code applied during reset");
+            end
+            check(n == 25, $sformatf("wake: TRK %0d cycles after PD fall, expected 25", n));
+            check(b === code, $sformatf("wake: code %0d, expected %0d", b, code));
+        end else begin
+            do begin @(negedge clk); n++; end while (rst_n !== 1'b0 && n < 200);
+            check(rst_n === 1'b0, "update: no reset");
+            n = 0;
+            while (rst_n === 1'b0) begin
+                @(negedge clk); n++;
+                if (b !== 8'd0) fail("update: code during reset");
+                if (trk !== 1'b0) fail("update: TRK during reset");
+            end
+            check(n == 2, $sformatf("update: reset %0d cycles, expected 2", n));
+            check(b === 8'd0, "update: no idle cycle after reset");
+            @(negedge clk);
+            check(b === code, $sformatf("update: code %0d, expected %0d", b, code));
+            n = 0;
+            while (trk !== 1'b1 && n < 40) begin @(negedge clk); n++; end
+            check(n == 10, $sformatf("update: TRK %0d cycles after the code, expected 10", n));
+        end
+        check(fn === exp_fn && fp === exp_fp, $sformatf("force FN=%b FP=%b, expected %b %b",
+              fn, fp, exp_fn, exp_fp));
+        n = 0;
+        while (trk === 1'b1 && n < 40) begin @(negedge clk); n++; end
+        check(n == 10, $sformatf("TRK high %0d cycles, expected 10", n));
+        check(b === code, "code lost after TRK");
+    endtask
+
+    task automatic pulse_load(input logic [7:0] code);
+        d = code; #5 load = 1; #20 load = 0;
+    endtask
+
+    task automatic pulse_tck;
+        #5 tck = 1; #10 tck = 0;
+    endtask
+
+    initial begin
+        logic [7:0] expected;
+
+        // reset: known outputs, sleep state
+        #1 rstn = 0;
+        #2;
+        check(pd_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 && b === 8'd0,
+              "reset state is not power-down");
+        #97 rstn = 1;
+        expect_update(8'd0, 1'b1, 1'b0, 1'b0);
+
+        // plain updates
+        pulse_load(8'd200);
+        expect_update(8'd200, 1'b0, 1'b0, 1'b0);
+        pulse_load(8'd17);
+        expect_update(8'd17, 1'b0, 1'b0, 1'b0);
+
+        // D changing around LOAD, outside the 2 ns setup and hold
+        for (int offset = -10; offset <= 10; offset += 3) begin
+            if (offset > -3 && offset < 3) continue;
+            d = 8'hA5;
+            #40;
+            fork
+                begin #20 load = 1; #20 load = 0; end
+                begin #(20 + offset) d = 8'h5A; end
+            join
+            expected = offset < 0 ? 8'h5A : 8'hA5;
+            expect_update(expected, 1'b0, 1'b0, 1'b0);
+        end
+
+        // LOAD while CLK is stopped survives until CLK runs
+        @(negedge clk); clk_run = 0;
+        #50 pulse_load(8'd99);
+        #500 clk_run = 1;
+        expect_update(8'd99, 1'b0, 1'b0, 1'b0);
+
+        // EN pulses of 5, 12 and 30 ns at several CLK phases
+        for (int width_index = 0; width_index < 3; width_index++)
+            for (int phase = 0; phase < 20; phase += 4) begin
+                int width;
+                width = width_index == 0 ? 5 : width_index == 1 ? 12 : 30;
+                @(posedge clk); #(phase);
+                en = 0; #(width);
+                check(pd_n === 1'b0 && rst_n === 1'b0 && b === 8'd0,
+                      $sformatf("EN pulse %0d ns at phase %0d: no power-down", width, phase));
+                en = 1;
+                expect_update(8'd99, 1'b1, 1'b0, 1'b0);
+            end
+
+        // EN pulse with CLK stopped: power-down holds, wake when CLK returns
+        @(negedge clk); clk_run = 0;
+        #100 en = 0; #7 en = 1;
+        #1 check(pd_n === 1'b0, "EN pulse with CLK stopped: no power-down");
+        #400 check(pd_n === 1'b0, "PD released without CLK");
+        clk_run = 1;
+        expect_update(8'd99, 1'b1, 1'b0, 1'b0);
+
+        // LOAD during sleep: the wake applies the newest code
+        en = 0; #100 pulse_load(8'd150); #300 en = 1;
+        expect_update(8'd150, 1'b1, 1'b0, 1'b0);
+
+        // test mode: preset, step up, saturate, step down, forcing
+        d = 8'd253; pulse_tck;
+        tm = 1; tdir = 1; #100;
+        for (int k = 254; k <= 256; k++) begin
+            pulse_tck;
+            expect_update(k > 255 ? 8'd255 : 8'(k), 1'b0, 1'b0, 1'b0);
+        end
+        tdir = 0; tsel = 2'b01; #100;
+        pulse_tck;
+        expect_update(8'd254, 1'b0, 1'b0, 1'b1);
+        tsel = 2'b10; #100;
+        pulse_tck;
+        expect_update(8'd253, 1'b0, 1'b1, 1'b0);
+        tm = 0; tsel = 2'b00; d = 8'd1; pulse_tck; tm = 1; #100;
+        pulse_tck;
+        expect_update(8'd0, 1'b0, 1'b0, 1'b0);
+        pulse_tck;
+        expect_update(8'd0, 1'b0, 1'b0, 1'b0);
+        tm = 0; #100;
+
+        // TSEL ignored outside test mode
+        tsel = 2'b10; pulse_load(8'd60);
+        expect_update(8'd60, 1'b0, 1'b0, 1'b0);
+        tsel = 2'b00;
+
+        // RSTN in mid-update returns to power-down at once
+        pulse_load(8'd80); #60 rstn = 0; #1;
+        check(pd_n === 1'b0 && rst_n === 1'b0 && b === 8'd0, "RSTN: no power-down");
+        #100 rstn = 1;
+        expect_update(8'd0, 1'b1, 1'b0, 1'b0);
+
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+
+    initial begin
+        #2000000 fail("time-out");
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,156 @@
+#------------------------------------------------------------------------------
+# test_measure.py  known answers for the bench measurements
+#------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+from measure import (MeasureError, dnl, edges, inl_endpoint, read_wrdata, reversals,
+                     sample, settle_time, slew, worst)
+
+CASES = ROOT / "tests" / "cases"
+LSB = 3.3 / 256
+
+
+# ---------------------------------------------------------------- DNL and INL
+
+def ideal(codes):
+    return np.asarray(codes, dtype=float) * LSB
+
+
+def test_dnl_known_step():
+    codes = [126, 127, 128, 129]
+    levels = ideal(codes)
+    levels[2:] += 0.3 * LSB            # code 128 steps 1.3 LSB
+    assert dnl(codes, levels, LSB) == pytest.approx([0.0, 0.3, 0.0], abs=1e-9)
+
+
+def test_dnl_same_sign_both_directions():
+    up = [127, 128]
+    down = [128, 127]
+    levels_up = ideal(up) + [0, 0.3 * LSB]
+    levels_down = ideal(down) + [0.3 * LSB, 0]
+    assert dnl(up, levels_up, LSB)[0] == pytest.approx(0.3)
+    assert dnl(down, levels_down, LSB)[0] == pytest.approx(0.3)
+
+
+def test_dnl_catches_a_factor_of_two_in_lsb():
+    codes = [0, 1, 2]
+    assert dnl(codes, ideal(codes), LSB / 2) == pytest.approx([1.0, 1.0])
+
+
+def test_dnl_rejects_repeated_code():
+    with pytest.raises(MeasureError):
+        dnl([5, 5], [0.1, 0.2], LSB)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst([0.2, -0.7, 0.5]) == -0.7
+    assert worst([0.5, -0.7, 0.2]) == -0.7
+    assert worst([-0.2, 0.7]) == 0.7
+    assert worst([0.7, -0.2]) == 0.7
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+def test_reversals_counts_steps_against_code():
+    assert reversals([1, 2, 3], [0.0, 0.1, 0.05]) == 1
+    assert reversals([3, 2, 1], [0.1, 0.05, 0.06]) == 1
+    assert reversals([1, 2, 3], [0.0, 0.1, 0.2]) == 0
+
+
+def test_inl_endpoint_bow():
+    codes = [8, 128, 248]
+    levels = ideal(codes) + np.array([0, 0.4 * LSB, 0])
+    assert inl_endpoint(codes, levels, LSB, 8, 248) == pytest.approx([0, 0.4, 0], abs=1e-9)
+    with pytest.raises(MeasureError):
+        inl_endpoint([8, 128], ideal([8, 128]), LSB, 8, 248)
+
+
+# ---------------------------------------------------------------- time
+
+def exponential(tau, final, start=1e-6, stop=5e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    values = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, values
+
+
+def test_settle_time_of_an_exponential():
+    tau, final = 50e-9, 1.0
+    band = final / 512
+    time, values = exponential(tau, final)
+    expected = tau * np.log(final / band)
+    assert settle_time(time, values, 1e-6, final, band) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_falling_and_unsettled():
+    time, values = exponential(50e-9, -1.0)
+    band = 1 / 512
+    assert settle_time(time, values, 1e-6, -1.0, band) == pytest.approx(50e-9 * np.log(512), rel=0.01)
+    time, values = exponential(5e-6, 1.0)
+    with pytest.raises(MeasureError):
+        settle_time(time, values, 1e-6, 1.0, 1 / 512)
+
+
+def test_slew_sign_and_value():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = np.clip((time - 0.2e-6) * 10e6, 0, 3.0)        # 10 V/us up
+    assert slew(time, ramp, 0.6, 2.4) == pytest.approx(10e6, rel=0.01)
+    assert slew(time, 3.0 - ramp, 0.6, 2.4) == pytest.approx(-10e6, rel=0.01)
+    with pytest.raises(MeasureError):
+        slew(time, np.zeros_like(time), 0.6, 2.4)
+
+
+def test_edges_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert edges(time, values, 0.5, True) == pytest.approx([0.5, 2.5])
+    assert edges(time, values, 0.5, False) == pytest.approx([1.5])
+
+
+# ---------------------------------------------------------------- reading
+
+def test_read_wrdata_case():
+    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out", "seln"])
+    assert time.tolist() == [0.0, 1e-6, 2e-6]
+    assert wave["out"].tolist() == [0.0, 1.5, 3.0]
+    assert wave["seln"].tolist() == [0.0, 0.0, 3.3]
+    assert sample(time, wave["out"], 1.5e-6)[0] == pytest.approx(2.25)
+
+
+def test_read_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["out"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wrdata_garbled.txt", ["out", "seln"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wrdata_two.txt", ["out"])
+    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out", "seln"])
+    with pytest.raises(MeasureError):
+        sample(time, wave["out"], 5e-6)
+
+
+# ---------------------------------------------------------------- follower range
+
+from figures import tracked_range
+
+
+def test_tracked_range_of_a_clipping_follower():
+    vdd = 3.3
+    vin = np.arange(0, 3.3001, 0.005)
+    vout = np.clip(vin, 0.6, 3.0) + 0.001          # 1 mV offset, clips below 0.6 and above 3.0
+    low, high = tracked_range(vin, vout, vdd)
+    lsb = vdd / 256
+    assert low == pytest.approx(0.6 - lsb / 2, abs=0.006)
+    assert high == pytest.approx(3.0 + lsb / 2, abs=0.006)
+
+
+def test_tracked_range_rejects_a_dead_follower():
+    vin = np.arange(0, 3.3001, 0.005)
+    with pytest.raises(MeasureError):
+        tracked_range(vin, np.zeros_like(vin) + 3.3, 3.3)

@@ -100,19 +100,40 @@ class Tester:
 
 # ---------------------------------------------------------------- schedules
 
-def sweep(direction):
-    """Test mode steps every code at 1 us a code."""
+# The every-code sweeps run as parts, one ngspice process each, so that the
+# two sweeps share the cores with the other benches (benches/sweep.py).  Part
+# ends sit outside the handover band (codes 115 to 139 at tt): a part that
+# starts there would start from the power-on selection, not from the one that
+# the sweep's direction leaves.  Neighbouring parts share their end code, so
+# every step lies within one part, and the shared code is converted twice.
+# A part's first conversion comes from power-on with OUT at VSS and reads
+# about 0.3 LSB away from the same code reached from its neighbour, so each
+# part after the first starts WARMUP codes early and drops those samples.
+SWEEP_ENDS = [0, 52, 104, 156, 206, 255]
+WARMUP = 2
+
+
+def sweep_parts(direction):
+    """Code ranges (first, last) of the parts in stepping order."""
+    ends = SWEEP_ENDS if direction == "up" else SWEEP_ENDS[::-1]
+    return list(zip(ends[:-1], ends[1:]))
+
+
+def sweep(direction, part):
+    """Test mode steps codes first to last of one part at 1 us a code."""
+    first, last = sweep_parts(direction)[part - 1]
+    step = 1 if direction == "up" else -1
+    warm = WARMUP if part > 1 else 0
+    path = list(range(first - step * warm, last + step, step))
     start = 1.5 * US
-    tester = Tester(f"sweep_{direction}", start + 255 * US + 50 * NS)
-    first = 0 if direction == "up" else 255
-    tester.preset(0.3 * US, first)
-    tester.load(0.4 * US, first)
+    tester = Tester(f"sweep_{direction}_{part}", start + (len(path) - 1) * US + 50 * NS)
+    tester.preset(0.3 * US, path[0])
+    tester.load(0.4 * US, path[0])
     tester.set(0.5 * US, "TM", 1)
     tester.set(0.5 * US, "TDIR", 1 if direction == "up" else 0)
-    for k in range(256):
-        code = k if direction == "up" else 255 - k
-        tester.mark(start + k * US - SETTLE, code)
-        if k < 255:
+    for k, code in enumerate(path):
+        tester.mark(start + k * US - SETTLE, code, "warmup" if k < warm else "")
+        if k < len(path) - 1:
             tester.pulse(start + k * US, "TCK")
     return tester
 
@@ -261,10 +282,13 @@ def powerup():
     return tester
 
 
-SCHEDULES = {"sweep_up": lambda: sweep("up"), "sweep_down": lambda: sweep("down"),
-             "carry": carry, "handover": handover, "major": major, "step": step,
+SCHEDULES = {"carry": carry, "handover": handover, "major": major, "step": step,
              "wake": wake, "droop": droop, "supply": supply, "top": top,
              "powerup": powerup}
+for _direction in ("up", "down"):
+    for _part in range(1, len(SWEEP_ENDS)):
+        SCHEDULES[f"sweep_{_direction}_{_part}"] = (
+            lambda d=_direction, p=_part: sweep(d, p))
 
 
 def schedule(name):

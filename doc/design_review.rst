@@ -128,10 +128,16 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
    * - R12
      - medium
      - Every-code sweeps are the longest runs in CI.
-     - Two benches, each at tt; CLK as a sine without breakpoints (a clock
-       inside d_cosim stops the run, see the failure notes); KLU and a 5 ns
-       step limit.
-     - CPU of each bench at one corner in section 4.
+     - Two benches, each at tt, each run as five parts of about 52 codes in
+       parallel single-threaded ngspice processes (``benches/sweep.py``),
+       with a shared code between parts as a check; CLK as a sine without
+       breakpoints (a clock inside d_cosim stops the run, see the failure
+       notes); KLU and a 5 ns step limit.
+     - ``sweep_up`` and ``sweep_down`` at tt (``signoff sim``): DNL -0.794
+       and -0.783 LSB (the step from code 0, where OUT stays 4 mV above
+       VSS), shared codes agree within 0.028 LSB, 15 to 20 min of CPU a
+       part. CPU of each bench at one corner in section 2; the whole run
+       is over the plan's 30 minutes (listed as open).
    * - S1
      - high
      - On wake the latch opens before the trigger is biased and can lock in

@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from measure import (MeasureError, dnl, edges, inl_endpoint, read_wrdata, reversals,
-                     sample, settle_time, slew, worst)
+from measure import (MeasureError, dnl, edges, inl_endpoint, joined_sweep, read_wrdata,
+                     reversals, sample, settle_time, slew, worst)
 
 CASES = ROOT / "tests" / "cases"
 LSB = 3.3 / 256
@@ -56,6 +56,51 @@ def test_worst_keeps_sign_in_both_orders():
     assert worst([0.7, -0.2]) == 0.7
     with pytest.raises(MeasureError):
         worst([])
+
+
+# ---------------------------------------------------------------- sweeps in parts
+
+def part(codes, errors=None):
+    levels = ideal(codes)
+    for code, error in (errors or {}).items():
+        levels[list(codes).index(code)] += error * LSB
+    return codes, levels
+
+
+def test_joined_sweep_known_steps_and_shared_code():
+    first = part([0, 1, 2, 3])
+    second = part([3, 4, 5, 6], {3: 0.1, 5: 0.4})     # code 5 high by 0.4 LSB
+    steps, shared = joined_sweep([first, second], LSB, span=(0, 6))
+    assert steps == pytest.approx([0, 0, 0, -0.1, 0.4, -0.4], abs=1e-9)
+    assert shared == pytest.approx([0.1], abs=1e-9)   # later part minus earlier
+
+
+def test_joined_sweep_downward_keeps_the_sign():
+    first = part([6, 5, 4, 3], {4: 0.3})              # code 4 high: step 5->4 small
+    second = part([3, 2, 1, 0])
+    steps, shared = joined_sweep([first, second], LSB, span=(0, 6))
+    assert steps == pytest.approx([0, -0.3, 0.3, 0, 0, 0], abs=1e-9)
+    assert shared == pytest.approx([0.0], abs=1e-9)
+
+
+def test_joined_sweep_worst_in_both_orders():
+    # the larger error in the second part, then in the first
+    small_first = [part([0, 1, 2], {1: 0.2}), part([2, 3, 4], {4: -0.7})]
+    large_first = [part([0, 1, 2], {0: 0.7}), part([2, 3, 4], {3: 0.2})]
+    for parts in (small_first, large_first):
+        steps, _ = joined_sweep(parts, LSB, span=(0, 4))
+        assert worst(steps) == pytest.approx(-0.7)
+
+
+def test_joined_sweep_rejects_gaps_and_bad_parts():
+    with pytest.raises(MeasureError):                 # part 2 does not start at 3
+        joined_sweep([part([0, 1, 2, 3]), part([4, 5, 6])], LSB, span=(0, 6))
+    with pytest.raises(MeasureError):                 # a skipped code inside a part
+        joined_sweep([part([0, 1, 3]), part([3, 4, 5, 6])], LSB, span=(0, 6))
+    with pytest.raises(MeasureError):                 # codes 5 and 6 never reached
+        joined_sweep([part([0, 1, 2]), part([2, 3, 4])], LSB, span=(0, 6))
+    with pytest.raises(MeasureError):                 # no parts at all
+        joined_sweep([], LSB, span=(0, 6))
 
 
 def test_reversals_counts_steps_against_code():

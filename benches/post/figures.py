@@ -18,9 +18,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from measure import (MeasureError, dnl, edges, inl_endpoint, read_wrdata, report,
+from measure import (MeasureError, dnl, edges, inl_endpoint, joined_sweep, read_wrdata, report,
                      reversals, sample, settle_time, slew, worst)
-from stim import schedule
+from stim import schedule, sweep_parts
 
 
 def environment():
@@ -49,15 +49,24 @@ def absolute_errors(codes, levels, vdd, lsb):
     return figures
 
 
-def sweep(folder, vdd, bench):
-    time, wave = read_wrdata(folder / f"{bench}.txt", ["out", "seln"])
+def sweep(folder, vdd, direction):
+    """Every-code sweep run in parts (benches/sweep.py), part N in folder/partN."""
     lsb = vdd / 256
-    at, codes = marks(bench)
-    levels = sample(time, wave["out"], at)
-    steps = dnl(codes, levels, lsb)
-    selection = sample(time, wave["seln"], at) > vdd / 2
+    parts, selections = [], []
+    for part in range(1, len(sweep_parts(direction)) + 1):
+        name = f"sweep_{direction}_{part}"
+        time, wave = read_wrdata(folder / f"part{part}" / f"{name}.txt", ["out", "seln"])
+        rows = [m for m in schedule(name).samples if m[2] != "warmup"]
+        at, codes = np.array([m[0] for m in rows]), np.array([m[1] for m in rows])
+        parts.append((codes, sample(time, wave["out"], at)))
+        selections.append(sample(time, wave["seln"], at) > vdd / 2)
+    steps, shared = joined_sweep(parts, lsb)
+    codes = np.concatenate([c if i == 0 else c[1:] for i, (c, _) in enumerate(parts)])
+    levels = np.concatenate([v if i == 0 else v[1:] for i, (_, v) in enumerate(parts)])
+    selection = np.concatenate([s if i == 0 else s[1:] for i, s in enumerate(selections)])
     changes = np.nonzero(np.diff(selection.astype(int)))[0]
     figures = {"dnl_lsb": worst(steps), "dnl_max_lsb": steps.max(), "dnl_min_lsb": steps.min(),
+               "shared_code_lsb": worst(shared),
                "reversals": reversals(codes, levels), "handovers": len(changes)}
     for index, change in enumerate(changes[:2]):
         figures[f"handover{index}_code"] = codes[change + 1]
@@ -297,8 +306,8 @@ def charge(folder, vdd):
             "q_nonlinear_lsb": (residual.max() - residual.min()) / lsb_charge}
 
 
-BENCHES = {"sweep_up": lambda f, v: sweep(f, v, "sweep_up"),
-           "sweep_down": lambda f, v: sweep(f, v, "sweep_down"),
+BENCHES = {"sweep_up": lambda f, v: sweep(f, v, "up"),
+           "sweep_down": lambda f, v: sweep(f, v, "down"),
            "carry": carry, "handover": handover, "major": major, "step": step,
            "wake": wake, "droop": droop, "supply": supply, "top": top,
            "window": window, "powerup": powerup, "charge": charge}

@@ -107,6 +107,40 @@ def dnl(codes, levels, lsb):
     return np.diff(levels) / (dcode * lsb) - 1.0
 
 
+def joined_sweep(parts, lsb, span=(0, 255)):
+    """DNL of every step of a sweep run in parts, and the parts' agreement.
+
+    parts: [(codes, levels)] in stepping order, each part stepping one code at
+    a time, and each part after the first starting at the code on which the
+    one before it ended.  Returns (steps, shared): the DNL of every step in
+    LSB, in stepping order, and for each shared code the later part's level
+    minus the earlier part's, in LSB.  The steps must cover every code of
+    span once, so a missing or misplaced part fails.
+    """
+    if not parts:
+        raise MeasureError("a sweep with no parts")
+    steps, shared, seen = [], [], []
+    for index, (codes, levels) in enumerate(parts):
+        codes = np.asarray(codes, dtype=float)
+        levels = np.asarray(levels, dtype=float)
+        if codes.size < 2 or np.any(np.abs(np.diff(codes)) != 1) or \
+                np.unique(np.sign(np.diff(codes))).size != 1:
+            raise MeasureError(f"part {index + 1}: codes do not step by one code in one direction")
+        if index:
+            before_codes, before_levels = parts[index - 1]
+            if codes[0] != before_codes[-1]:
+                raise MeasureError(f"part {index + 1} starts at code {codes[0]:.0f}, "
+                                   f"not at {before_codes[-1]:.0f} where part {index} ended")
+            shared.append((levels[0] - before_levels[-1]) / lsb)
+            seen.extend(codes[1:])
+        else:
+            seen.extend(codes)
+        steps.extend(dnl(codes, levels, lsb))
+    if sorted(seen) != list(range(span[0], span[1] + 1)):
+        raise MeasureError(f"the parts do not cover codes {span[0]} to {span[1]} once each")
+    return np.array(steps), np.array(shared)
+
+
 def reversals(codes, levels):
     """Count of steps whose output moves against the code."""
     codes = np.asarray(codes, dtype=float)

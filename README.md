@@ -83,8 +83,8 @@ agrees within 0.04 LSB on every row that both runs finished.
 | active_current (uA) | 250 | 126.5 | | | supply |
 | sleep_current (uA) | 2 | | | 0.16 | supply |
 | major_inl (LSB) | +-1 | 0.591 | 0.588 | 0.765 | major |
-| sweep_up_dnl (LSB) | +-1 | not measured yet | | | sweep_up |
-| sweep_down_dnl (LSB) | +-1 | not measured yet | | | sweep_down |
+| sweep_up_dnl (LSB, every step 0 to 255) | +-1 | -0.794 | | | sweep_up |
+| sweep_down_dnl (LSB, every step 255 to 0) | +-1 | -0.783 | | | sweep_down |
 | model_agreement, array_dnl_mismatch | | not built | | | |
 | logic_bench, logic_reset, flow_* | | not built (the Icarus testbench passes 299 checks) | | | |
 
@@ -107,10 +107,14 @@ dip is larger than the plan's 0.4 V and is listed as open.
 
 ![OUT at tt](doc/out_tt.png)
 
-No sweep has been measured. At reltol 1e-4 a 256-code sweep needs about 100 minutes of CPU,
-more than its 45-minute limit; at the solver's default tolerance ngspice stopped sweep_up at
-163 us and sweep_down at 81 us with "timestep too small". Both rows are in `signoff/pending`
-with the three attempts.
+The sweeps step every code through the test mode at 1 us a code, at tt only, as their rows say.
+Each runs as five parts of about 52 codes, one ngspice process a part, started together by
+`benches/sweep.py`; neighbouring parts share a code, and each part after the first starts two
+codes early and drops them, because a conversion from power-on reads about 0.3 LSB off the same
+code reached from its neighbour. The shared codes agree within 0.03 LSB. The worst step of both
+sweeps is the one between codes 0 and 1: OUT cannot go below about 4 mV at code 0, while the
+followers' offset puts code 1 about 0.45 LSB low. The handover steps are -0.007 LSB at code 139
+going up and -0.009 LSB at code 115 going down.
 
 The gain error is the main open item. Both followers' inputs take about 160 fF from T (charge
 bench: 550 fC over the range at tt, 99 fC of it not linear, 0.96 LSB on the 8 pF array), so

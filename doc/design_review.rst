@@ -133,10 +133,10 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
        with a shared code between parts as a check; CLK as a sine without
        breakpoints (a clock inside d_cosim stops the run, see the failure
        notes); KLU and a 5 ns step limit.
-     - ``sweep_up`` and ``sweep_down`` at tt (``signoff sim``): DNL -0.794
-       and -0.783 LSB (the step from code 0, where OUT stays 4 mV above
-       VSS), shared codes agree within 0.028 LSB, 15 to 20 min of CPU a
-       part. CPU of each bench at one corner in section 2; the whole run
+     - ``sweep_up`` and ``sweep_down`` at tt (fresh-clone CI run of commit
+       b2731cf): DNL -0.794 and -0.783 LSB (the step from code 0, where OUT
+       stays 4 mV above VSS), shared codes agree within 0.028 LSB, 19 to 23
+       min of CPU a part. CPU of each bench at one corner in section 2; the whole run
        is over the plan's 30 minutes (listed as open).
    * - S1
      - high
@@ -193,32 +193,47 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
 2 Run time
 ==========
 
-The table gives the CPU time of each whole-macro bench's ngspice process at one
-corner, read from the process list while ``signoff run`` ran eight benches at
-once on 8 cores, so each figure is rounded to the minute. Benches marked 1e-4
-ran with ``reltol = 1e-4``, which takes about 1.7 times the solver points of
-the default that the decks now use.
+The table is from the fresh-clone ``bash .ci/run`` of commit b2731cf on 8
+cores, which took 56 minutes (3385 s) in all. Every deck runs at
+``reltol = 1e-4`` with trtol = 1, which ngspice sets whenever XSPICE devices
+are present. ``signoff run`` kept eight benches going at once, and each sweep
+bench ran its five parts at once, so up to 16 ngspice processes shared the 8
+cores for about 40 minutes. The wall time of a run (from its deck's file
+times) is therefore up to twice its CPU time; the sweeps' CPU time is each
+part's own, printed by ``benches/sweep.py``. The benches not listed (loop,
+startup, offset, window, step) take a minute or less at a corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
-     - CPU at one corner
-   * - carry
-     - 58 us
-     - about 20 min (1e-4)
+     - At one corner in the CI run
    * - handover
      - 82 us
-     - about 35 min (1e-4)
+     - 41 to 42 min wall (about 35 min of CPU, read from the process list in an earlier whole run)
+   * - carry
+     - 58 us
+     - 17 to 19 min wall
    * - sweep_up, sweep_down
-     - 256 us each
-     - not finished: at the default reltol the fresh-clone run reached
-       163 us of sweep_up in 38 min before a solver failure; at reltol 1e-4
-       about 100 min is needed, over the 45-minute limit
+     - 5 parts of 53 to 55 us each
+     - 39 and 38 min wall; 18.7 to 22.9 min of CPU a part, 105 and 104 min
+       of CPU a sweep
    * - major
      - 17 us
-     - about 7 min
-   * - step
-     - 6 us
-     - about 1.5 min
+     - 13 to 14 min wall
+   * - droop (ff_hot)
+     - 88 us
+     - 13 min wall
+   * - powerup, powerup_b (tt)
+     - 56 us
+     - 11 and 10 min wall
+   * - supply
+     - 16 us
+     - 4 (tt) and 9 (ff_hot) min wall
+   * - top
+     - 9.6 us
+     - 7 to 8 min wall
+   * - wake
+     - 24 us
+     - 4 min wall

@@ -64,9 +64,9 @@ The figures below come from the schematic: every leaf at transistor level with e
 loads, the sequencer RTL under d_cosim, from `signoff run signoff/robrail.toml` on these
 circuits (corners tt 3.3 V 25 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). Nothing is extracted
 yet and the Python model is not built, so no figure comes from either. Rows that are not met
-stand in `signoff/pending` with their reason. The table is from the first whole run, at the
-solver settings the benches use now; a later fresh-clone run at the solver's default tolerance
-agrees within 0.04 LSB on every row that both runs finished.
+stand in `signoff/pending` with their reason. The table is from the
+fresh-clone `bash .ci/run` of commit b2731cf on 8 cores (SIGNOFF OPEN: 29 of 37 items passed, the
+other 8 are on the pending list).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -145,6 +145,6 @@ The tests, the regeneration checks and the whole sign-off run with
 make test
 ```
 
-which calls `.ci/run`. On 8 cores a whole run takes about 80 minutes (82 minutes for the first
-whole run, whose sweeps stopped at a 60-minute limit; now 45). One bench at one corner runs with
+which calls `.ci/run`. On 8 cores the fresh-clone run of commit b2731cf took 56 minutes (3385 s,
+with an empty HOME), over the plan's 30 minutes (listed as open in `signoff/pending`). One bench at one corner runs with
 `make sim BENCH=step CORNER=ss_cold`.

@@ -46,6 +46,6 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 25. **Sweeps and handover stopped with "timestep too small" at the default reltol.** ngspice stopped sweep_up at 163 us, sweep_down at 81 us and handover at tt at 69 us (at node vdd). Adding 1 nF of board decoupling on the supplies and `itl4 = 50` moved the handover stop to 36 us instead of removing it. Fix: reltol = 1e-4 again, which ran every other bench through; the sweeps then need about 100 min of CPU each and are listed as not measured.
 26. **The sweeps did not finish in 60 minutes** of a sign-off run that ran eight benches at once: one ngspice process of the whole macro takes 16 to 24 s of CPU a simulated microsecond, 70 to 105 minutes for 256 codes. Fix: each sweep runs as five parts of about 52 codes, one single-threaded ngspice process each, started together by the sweep bench (`benches/sweep.py`); neighbouring parts share one code, which is converted twice as a check, and the part ends lie outside the handover band.
 27. **The power-up run lost the sequencer after `reset`.** A second transient in the same deck found d_cosim with no co-simulator ports ("mismatched XSPICE/co-simulator input counts: 17/0"), so the sequencer never woke. Fix: one deck for each latch start state (powerup, powerup_b).
-28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt; but handover at tt and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: none; trtol stays at 1 as XSPICE sets it.
+28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt (schematic, by hand from a signoff sim folder); but in signoff sim at tt (schematic) handover and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: none; trtol stays at 1 as XSPICE sets it.
 29. **A larger step limit missed CLK edges.** With tmax 20 or 50 ns in place of 5 ns the 50 MHz sine clock was sampled too coarsely for the input bridge, so the sequencer lost cycles and the codes came out wrong. Fix: tmax stays at 5 ns; a PULSE clock was slower (more points at its corners).
 30. **A clock inside the digital domain stopped the run.** A d_source or d_osc clock feeding d_cosim directly gave "time reversal ... in Icarus Shim VPI" when the analog solver rejected a step after the co-simulator had moved on. Fix: CLK stays an analog sine through the input bridge.

@@ -51,9 +51,9 @@ xrz   x    cx   VSS  rppd w=1u l=40u                      $ 10.5 kOhm, zero near
 * x and y are held at the class-AB replica voltages, so the compensation
 * capacitor keeps its operating charge and enabling starts near balance
 xtgp1 x    ENA  gp   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch, 0.5 ns with the gate of xmp
-xtgp2 x    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u
+xtgp2 x    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
 xtgn1 y    ENA  gn   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch
-xtgn2 y    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u
+xtgn2 y    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
 xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.5u         $ xmp off
 xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ xmn off
 xsx   x    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ x held at the replica of the xmp gate

@@ -51,9 +51,9 @@ xrz   x    cx   VSS  rppd w=1u l=50u                      $ 13 kOhm, zero near t
 * x and y are held at the class-AB replica voltages, so the compensation
 * capacitor keeps its operating charge and enabling starts near balance
 xtgn1 x    ENA  gn   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch, 0.5 ns with the gate of xmn
-xtgn2 x    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u
+xtgn2 x    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
 xtgp1 y    ENA  gp   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch
-xtgp2 y    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u
+xtgp2 y    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
 xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.5u         $ xmp off
 xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ xmn off
 xsx   x    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ x held at the replica of the xmn gate

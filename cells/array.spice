@@ -101,39 +101,39 @@ xrx X RST VSS VSS sg13_hv_nmos w=6u l=1u                     $ as on T
 * complementary halves of each gate carry little near the rails and stay
 * small.
 * bit 7 and bit 3, 8 units
-xp7 P7 BB7 VREF VDD sg13_hv_pmos w=16u l=0.45u ng=8
-xn7 P7 B7  VREF VSS sg13_hv_nmos w=4u  l=0.45u ng=4
-xm7 P7 BB7 VSS  VSS sg13_hv_nmos w=6u  l=0.45u ng=4
-xq7 P7 B7  VSS  VDD sg13_hv_pmos w=4u  l=0.45u ng=4
-xp3 P3 BB3 VREF VDD sg13_hv_pmos w=16u l=0.45u ng=8
-xn3 P3 B3  VREF VSS sg13_hv_nmos w=4u  l=0.45u ng=4
-xm3 P3 BB3 VSS  VSS sg13_hv_nmos w=6u  l=0.45u ng=4
-xq3 P3 B3  VSS  VDD sg13_hv_pmos w=4u  l=0.45u ng=4
+xp7 P7 BB7 VREF VDD sg13_hv_pmos w=16u l=0.45u ng=8     $ 8 unit(s) x 2u to VREF, R C under 1.5 ns
+xn7 P7 B7  VREF VSS sg13_hv_nmos w=4u  l=0.45u ng=4     $ complementary half, 1/4 of the PMOS
+xm7 P7 BB7 VSS  VSS sg13_hv_nmos w=6u  l=0.45u ng=4     $ 8 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq7 P7 B7  VSS  VDD sg13_hv_pmos w=4u  l=0.45u ng=4     $ complementary half, 2/3 of the NMOS
+xp3 P3 BB3 VREF VDD sg13_hv_pmos w=16u l=0.45u ng=8     $ 8 unit(s) x 2u to VREF, R C under 1.5 ns
+xn3 P3 B3  VREF VSS sg13_hv_nmos w=4u  l=0.45u ng=4     $ complementary half, 1/4 of the PMOS
+xm3 P3 BB3 VSS  VSS sg13_hv_nmos w=6u  l=0.45u ng=4     $ 8 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq3 P3 B3  VSS  VDD sg13_hv_pmos w=4u  l=0.45u ng=4     $ complementary half, 2/3 of the NMOS
 * bit 6 and bit 2, 4 units
-xp6 P6 BB6 VREF VDD sg13_hv_pmos w=8u  l=0.45u ng=4
-xn6 P6 B6  VREF VSS sg13_hv_nmos w=2u  l=0.45u ng=2
-xm6 P6 BB6 VSS  VSS sg13_hv_nmos w=3u  l=0.45u ng=2
-xq6 P6 B6  VSS  VDD sg13_hv_pmos w=2u  l=0.45u ng=2
-xp2 P2 BB2 VREF VDD sg13_hv_pmos w=8u  l=0.45u ng=4
-xn2 P2 B2  VREF VSS sg13_hv_nmos w=2u  l=0.45u ng=2
-xm2 P2 BB2 VSS  VSS sg13_hv_nmos w=3u  l=0.45u ng=2
-xq2 P2 B2  VSS  VDD sg13_hv_pmos w=2u  l=0.45u ng=2
+xp6 P6 BB6 VREF VDD sg13_hv_pmos w=8u  l=0.45u ng=4     $ 4 unit(s) x 2u to VREF, R C under 1.5 ns
+xn6 P6 B6  VREF VSS sg13_hv_nmos w=2u  l=0.45u ng=2     $ complementary half, 1/4 of the PMOS
+xm6 P6 BB6 VSS  VSS sg13_hv_nmos w=3u  l=0.45u ng=2     $ 4 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq6 P6 B6  VSS  VDD sg13_hv_pmos w=2u  l=0.45u ng=2     $ complementary half, 2/3 of the NMOS
+xp2 P2 BB2 VREF VDD sg13_hv_pmos w=8u  l=0.45u ng=4     $ 4 unit(s) x 2u to VREF, R C under 1.5 ns
+xn2 P2 B2  VREF VSS sg13_hv_nmos w=2u  l=0.45u ng=2     $ complementary half, 1/4 of the PMOS
+xm2 P2 BB2 VSS  VSS sg13_hv_nmos w=3u  l=0.45u ng=2     $ 4 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq2 P2 B2  VSS  VDD sg13_hv_pmos w=2u  l=0.45u ng=2     $ complementary half, 2/3 of the NMOS
 * bit 5 and bit 1, 2 units
-xp5 P5 BB5 VREF VDD sg13_hv_pmos w=4u  l=0.45u ng=2
-xn5 P5 B5  VREF VSS sg13_hv_nmos w=1u  l=0.45u
-xm5 P5 BB5 VSS  VSS sg13_hv_nmos w=1.5u l=0.45u
-xq5 P5 B5  VSS  VDD sg13_hv_pmos w=1u  l=0.45u
-xp1 P1 BB1 VREF VDD sg13_hv_pmos w=4u  l=0.45u ng=2
-xn1 P1 B1  VREF VSS sg13_hv_nmos w=1u  l=0.45u
-xm1 P1 BB1 VSS  VSS sg13_hv_nmos w=1.5u l=0.45u
-xq1 P1 B1  VSS  VDD sg13_hv_pmos w=1u  l=0.45u
+xp5 P5 BB5 VREF VDD sg13_hv_pmos w=4u  l=0.45u ng=2     $ 2 unit(s) x 2u to VREF, R C under 1.5 ns
+xn5 P5 B5  VREF VSS sg13_hv_nmos w=1u  l=0.45u          $ complementary half, 1/4 of the PMOS
+xm5 P5 BB5 VSS  VSS sg13_hv_nmos w=1.5u l=0.45u         $ 2 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq5 P5 B5  VSS  VDD sg13_hv_pmos w=1u  l=0.45u          $ complementary half, 2/3 of the NMOS
+xp1 P1 BB1 VREF VDD sg13_hv_pmos w=4u  l=0.45u ng=2     $ 2 unit(s) x 2u to VREF, R C under 1.5 ns
+xn1 P1 B1  VREF VSS sg13_hv_nmos w=1u  l=0.45u          $ complementary half, 1/4 of the PMOS
+xm1 P1 BB1 VSS  VSS sg13_hv_nmos w=1.5u l=0.45u         $ 2 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq1 P1 B1  VSS  VDD sg13_hv_pmos w=1u  l=0.45u          $ complementary half, 2/3 of the NMOS
 * bit 4 and bit 0, 1 unit
-xp4 P4 BB4 VREF VDD sg13_hv_pmos w=2u  l=0.45u
-xn4 P4 B4  VREF VSS sg13_hv_nmos w=0.5u l=0.45u
-xm4 P4 BB4 VSS  VSS sg13_hv_nmos w=0.75u l=0.45u
-xq4 P4 B4  VSS  VDD sg13_hv_pmos w=0.5u l=0.45u
-xp0 P0 BB0 VREF VDD sg13_hv_pmos w=2u  l=0.45u
-xn0 P0 B0  VREF VSS sg13_hv_nmos w=0.5u l=0.45u
-xm0 P0 BB0 VSS  VSS sg13_hv_nmos w=0.75u l=0.45u
-xq0 P0 B0  VSS  VDD sg13_hv_pmos w=0.5u l=0.45u
+xp4 P4 BB4 VREF VDD sg13_hv_pmos w=2u  l=0.45u          $ 1 unit(s) x 2u to VREF, R C under 1.5 ns
+xn4 P4 B4  VREF VSS sg13_hv_nmos w=0.5u l=0.45u         $ complementary half, 1/4 of the PMOS
+xm4 P4 BB4 VSS  VSS sg13_hv_nmos w=0.75u l=0.45u        $ 1 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq4 P4 B4  VSS  VDD sg13_hv_pmos w=0.5u l=0.45u         $ complementary half, 2/3 of the NMOS
+xp0 P0 BB0 VREF VDD sg13_hv_pmos w=2u  l=0.45u          $ 1 unit(s) x 2u to VREF, R C under 1.5 ns
+xn0 P0 B0  VREF VSS sg13_hv_nmos w=0.5u l=0.45u         $ complementary half, 1/4 of the PMOS
+xm0 P0 BB0 VSS  VSS sg13_hv_nmos w=0.75u l=0.45u        $ 1 unit(s) x 0.75u to VSS, R C under 1.5 ns
+xq0 P0 B0  VSS  VDD sg13_hv_pmos w=0.5u l=0.45u         $ complementary half, 2/3 of the NMOS
 .ends array

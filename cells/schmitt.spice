@@ -7,27 +7,27 @@
 * divider, 4 MOhm at tt, opened at the bottom in power-down
 * The taps rest at VDD in power-down and settle from above at wake, so a
 * threshold still settling can delay a handover but never start one.
-xpdi pdb  PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
-xpdp pdb  PD   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u
+xpdi pdb  PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u     $ PD complement, minimum size: gate load only
+xpdp pdb  PD   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u      $ 2x the NMOS for equal edges
 xrt  VDD  vh   VSS  rhigh w=0.5u l={(1-fh)*ltot}       $ lengths in ratio of the taps
-xrm  vh   vl   VSS  rhigh w=0.5u l={(fh-fl)*ltot}
-xrb  vl   bot  VSS  rhigh w=0.5u l={fl*ltot}
+xrm  vh   vl   VSS  rhigh w=0.5u l={(fh-fl)*ltot}       $ tap gap (fh-fl) VDD sets the hysteresis
+xrb  vl   bot  VSS  rhigh w=0.5u l={fl*ltot}            $ bottom leg sets VL = fl VDD
 xnsw bot  pdb  VSS  VSS sg13_hv_nmos w=2u l=0.45u      $ 2 kOhm on, 0.05% of the divider
 
 * tap select: vh while SELN is low, vl while it is high
-xsi1 selb SELN VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
-xsi2 selb SELN VDD  VDD sg13_hv_pmos w=0.6u l=0.4u
+xsi1 selb SELN VSS  VSS sg13_hv_nmos w=0.3u l=0.45u     $ SELN complement, minimum size: gate load only
+xsi2 selb SELN VDD  VDD sg13_hv_pmos w=0.6u l=0.4u      $ 2x the NMOS for equal edges
 xthn vh   selb vref VSS sg13_hv_nmos w=0.5u l=0.45u    $ gate-only load, size for leakage
-xthp vh   SELN vref VDD sg13_hv_pmos w=0.5u l=0.4u
-xtln vl   SELN vref VSS sg13_hv_nmos w=0.5u l=0.45u
-xtlp vl   selb vref VDD sg13_hv_pmos w=0.5u l=0.4u
+xthp vh   SELN vref VDD sg13_hv_pmos w=0.5u l=0.4u      $ pairs with xthn, same size
+xtln vl   SELN vref VSS sg13_hv_nmos w=0.5u l=0.45u     $ gate-only load, size for leakage
+xtlp vl   selb vref VDD sg13_hv_pmos w=0.5u l=0.4u      $ pairs with xtln, same size
 
 * first stage: NMOS pair, PMOS mirror, 2 uA tail
 xtail tail VBN VSS  VSS sg13_hv_nmos w=2u l=4u         $ one bias unit, 2 uA
 xin1 d1   OUT  tail VSS sg13_hv_nmos w=4u l=1u ng=2    $ area for offset; shared drain halves its junction
-xin2 n1   vref tail VSS sg13_hv_nmos w=4u l=1u ng=2
+xin2 n1   vref tail VSS sg13_hv_nmos w=4u l=1u ng=2     $ matches xin1
 xld1 d1   d1   VDD  VDD sg13_hv_pmos w=1u l=1u         $ small: n1 and d1 move fast
-xld2 n1   d1   VDD  VDD sg13_hv_pmos w=1u l=1u
+xld2 n1   d1   VDD  VDD sg13_hv_pmos w=1u l=1u          $ matches xld1
 xclm n1   n1   VDD  VDD sg13_hv_pmos w=0.3u l=2u       $ clamps n1 about 1.2 V under VDD, 1/30 of xcs
 
 * second stage: PMOS common source, 1 uA sink
@@ -37,16 +37,16 @@ xsnk n2   VBN  VSS  VSS sg13_hv_nmos w=1u l=4u         $ half a bias unit
 * starved inverter bounds the current while OUT rests at a threshold
 xsp1 sp   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u         $ one bias unit each way
 xsp2 n3   n2   sp   VDD sg13_hv_pmos w=0.5u l=0.4u     $ small load on n2
-xsn2 n3   n2   sn   VSS sg13_hv_nmos w=0.5u l=0.45u
-xsn1 sn   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u
+xsn2 n3   n2   sn   VSS sg13_hv_nmos w=0.5u l=0.45u     $ matches xsp2
+xsn1 sn   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u          $ one bias unit, as xsp1
 xclp n3   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ defined node in power-down
 
 * output: UP = n3 and not PD
-xo1n n4   n3   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
-xo1p n4   n3   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u
+xo1n n4   n3   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u     $ minimum inverter, drives only xo2a and xo2c
+xo1p n4   n3   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u      $ 2x the NMOS for equal edges
 xo2a UP   n4   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u    $ NOR(n4, PD)
-xo2b UP   PD   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
-xo2c o2   n4   VDD  VDD sg13_hv_pmos w=2u l=0.4u
-xo2d UP   PD   o2   VDD sg13_hv_pmos w=2u l=0.4u
+xo2b UP   PD   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u     $ as xo2a
+xo2c o2   n4   VDD  VDD sg13_hv_pmos w=2u l=0.4u        $ series pair, 4x the NMOS for equal edges
+xo2d UP   PD   o2   VDD sg13_hv_pmos w=2u l=0.4u        $ as xo2c
 
 .ends

@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist stimulus check-netlist check-stimulus test-python test-rtl test demo signoff clean
+.PHONY: all rtl netlist stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
 
 all: rtl netlist
 
@@ -34,7 +34,8 @@ netlist/robrail.spice: xschem/robrail.sch $(SYMBOLS) xschem/xschemrc
 	{ echo '* robrail top level, generated from xschem/robrail.sch by "make netlist"; do not edit.'; \
 	  sed -e 's|$(CURDIR)/||' build/xschem/robrail.spice; } > $@
 
-xschem/robrail.sch $(SYMBOLS): xschem/make_top.py
+# one run of the generator writes the schematic and every symbol
+xschem/robrail.sch $(SYMBOLS) &: xschem/make_top.py $(wildcard cells/*.spice)
 	$(PYTHON) xschem/make_top.py
 
 stimulus:
@@ -80,3 +81,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the supply, temperature and process ranges, outside CI
+CROSSINGS        := ff_hot_3v0 ss_cold_3v6 sf_cold sf_hot fs_cold fs_hot ss_cold_fastpass ff_hot_slowpass
+CROSSING_BENCHES := loop offset window startup charge
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    > build/crossings/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
+	done; done
+	grep -H -E "pm_|diff_|margin_|bias_ratio|c_linear|q_nonlinear|FAIL|Error" build/crossings/*.txt

@@ -14,6 +14,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save v(out) v(xdut.seln)
 tran 5n 58.0u
 wrdata carry.txt v(out) v(xdut.seln)

@@ -13,6 +13,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save v(out) v(xdut.seln)
 tran 5n 88.1u
 wrdata droop.txt v(out) v(xdut.seln)

@@ -13,6 +13,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save v(out)
 tran 5n 17.1u
 wrdata major.txt v(out)

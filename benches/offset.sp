@@ -2,31 +2,34 @@
 * offset.sp  offset difference between the two followers
 *------------------------------------------------------------------------------
 * Both followers run in unity gain on one input, each with its output stage
-* enabled and its own 5 pF. The difference of the outputs is printed in LSB
+* enabled and its own 5 pF, both biased from the bias cell on the same VBN
+* and VBP as in the macro. The difference of the outputs is printed in LSB
 * (VDD/256) at mid-scale and at the two handover thresholds. Each mismatch
 * sample is one run.
 
 .include ../cells/ampn.spice
 .include ../cells/ampp.spice
-.option method=gear reltol=1e-4
+.include ../cells/bias.spice
+* noopiter: straight to gmin stepping, whose iterates stay inside the rppd model range (F11)
+.option method=gear reltol=1e-4 noopiter
 
-* supply and bias
-vdd   vdd  0  {vdd}
-ibn   vdd  vbn  2u
-xbn   vbn  vbn  0    0    sg13_hv_nmos w=2u l=4u
-ibp   vbp  0    2u
-xbp   vbp  vbp  vdd  vdd  sg13_hv_pmos w=4u l=4u
+* supply and bias cell
+vdds  vdds 0  {vdd}
+rvdd  vdds vdd 0.5
+xbias 0 vbn vbp vdd 0 bias
 vena  ena  0  {vdd}
 venab enab 0  0
+vst   st   0  0
+vstb  stb  0  {vdd}
 
 * input through a source impedance
 vin   src  0  {vdd/2}
 rin   src  in 1k
 
 * followers
-xampn in outn outn ena enab vbn vbp vdd 0 ampn
+xampn in outn outn ena enab st stb vbn vbp vdd 0 ampn
 cln   outn 0 5p
-xampp in outp outp ena enab vbn vbp vdd 0 ampp
+xampp in outp outp ena enab st stb vbn vbp vdd 0 ampp
 clp   outp 0 5p
 
 .control

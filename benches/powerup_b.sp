@@ -11,6 +11,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save v(out) v(xdut.pd) v(xdut.enn) v(xdut.enp)
 tran 5n 56.1u
 wrdata powerup.txt v(out) v(xdut.pd) v(xdut.enn) v(xdut.enp)

@@ -13,6 +13,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save v(out)
 tran 5n 6.1u
 wrdata step.txt v(out)

@@ -102,15 +102,12 @@ class Tester:
 
 # The every-code sweeps run as parts, one ngspice process each, so that the
 # two sweeps share the cores with the other benches (benches/sweep.py).  Part
-# ends sit outside the handover band (codes 115 to 139 at tt): a part that
-# starts there would start from the power-on selection, not from the one that
-# the sweep's direction leaves.  Neighbouring parts share their end code, so
-# every step lies within one part, and the shared code is converted twice.
-# A part's first conversion comes from power-on with OUT at VSS and reads
-# about 0.3 LSB away from the same code reached from its neighbour, so each
-# part after the first starts WARMUP codes early and drops those samples.
+# ends sit outside the handover band (codes 115 to 140 at every corner): a
+# part that starts there would start from the power-on selection, not from
+# the one that the sweep's direction leaves.  Neighbouring parts share their
+# end code, so every step lies within one part, and the shared code is
+# converted twice, once from power-on and once from its neighbour.
 SWEEP_ENDS = [0, 52, 104, 156, 206, 255]
-WARMUP = 2
 
 
 def sweep_parts(direction):
@@ -119,22 +116,32 @@ def sweep_parts(direction):
     return list(zip(ends[:-1], ends[1:]))
 
 
+def stepped(tester, start, path, label=""):
+    """Test mode from path[0] through the path at 1 us a code, marks before each step.
+
+    The counter is preset and LOADed to path[0] 1.2 us before start; OUT is
+    marked SETTLE before every step and before start + len(path) - 1 us.
+    """
+    step = 1 if path[-1] > path[0] else -1
+    tester.set(start - 1.2 * US, "TM", 0)
+    tester.preset(start - 1.2 * US + 20 * NS, path[0])
+    tester.load(start - 1.1 * US, path[0])
+    tester.set(start - 1.0 * US, "TDIR", 1 if step > 0 else 0)
+    tester.set(start - 1.0 * US, "TM", 1)
+    for k, code in enumerate(path):
+        tester.mark(start + k * US - SETTLE, code, label)
+        if k < len(path) - 1:
+            tester.pulse(start + k * US, "TCK")
+
+
 def sweep(direction, part):
     """Test mode steps codes first to last of one part at 1 us a code."""
     first, last = sweep_parts(direction)[part - 1]
     step = 1 if direction == "up" else -1
-    warm = WARMUP if part > 1 else 0
-    path = list(range(first - step * warm, last + step, step))
+    path = list(range(first, last + step, step))
     start = 1.5 * US
     tester = Tester(f"sweep_{direction}_{part}", start + (len(path) - 1) * US + 50 * NS)
-    tester.preset(0.3 * US, path[0])
-    tester.load(0.4 * US, path[0])
-    tester.set(0.5 * US, "TM", 1)
-    tester.set(0.5 * US, "TDIR", 1 if direction == "up" else 0)
-    for k, code in enumerate(path):
-        tester.mark(start + k * US - SETTLE, code, "warmup" if k < warm else "")
-        if k < len(path) - 1:
-            tester.pulse(start + k * US, "TCK")
+    stepped(tester, start, path)
     return tester
 
 
@@ -162,23 +169,52 @@ def carry():
     return tester
 
 
-def handover(low=104, high=144):
-    """Automatic handover, codes stepped up through the thresholds and down again."""
+# Handover windows: the thresholds are fractions of VDD, so the handover
+# codes are nearly the same at every corner (139 to 140 going up, 115 to 116
+# going down in the runs so far).  Each window reaches 9 codes past them.
+HANDOVER_UP = (130, 148)
+HANDOVER_DOWN = (124, 106)
+
+
+def handover():
+    """Automatic handover, stepped up through VH, then from a LOAD down through VL."""
+    up = list(range(HANDOVER_UP[0], HANDOVER_UP[1] + 1))
+    down = list(range(HANDOVER_DOWN[0], HANDOVER_DOWN[1] - 1, -1))
+    start_up = 1.5 * US
+    start_down = start_up + (len(up) - 1) * US + 1.5 * US
+    tester = Tester("handover", start_down + (len(down) - 1) * US + 50 * NS)
+    stepped(tester, start_up, up, "up")
+    stepped(tester, start_down, down, "down")
+    return tester
+
+
+# Codes each reached from several others.  Code 128 lies inside the
+# hysteresis band, so it is compared within one follower at a time: from 0
+# and 127 on ampp, from 255 and 129 on ampn.
+HISTORY = [(60, [0, 59, 61, 255]), (200, [0, 199, 201, 255]),
+           (128, [0, 127]), (128, [255, 129])]
+
+
+def history():
+    """LOADs at 1 us: each target code after each of its previous codes."""
+    path = []
+    for code, previous in HISTORY:
+        for before in previous:
+            path += [before, code]
+    start = 1.0 * US
+    tester = Tester("history", start + len(path) * US + 50 * NS)
+    for index, code in enumerate(path):
+        tester.load(start + index * US, code)
+        label = f"{code}/{path[index - 1]}" if index % 2 else "before"
+        tester.mark(start + (index + 1) * US - SETTLE, code, label)
+    return tester
+
+
+def bottom():
+    """Codes 0 to 8 in test mode: the bottom of ampp's range."""
     start = 1.5 * US
-    steps = high - low
-    tester = Tester("handover", start + 2 * steps * US + 50 * NS)
-    tester.preset(0.3 * US, low)
-    tester.load(0.4 * US, low)
-    tester.set(0.5 * US, "TM", 1)
-    tester.set(0.5 * US, "TDIR", 1)
-    path = list(range(low, high + 1)) + list(range(high - 1, low - 1, -1))
-    for k, code in enumerate(path):
-        time = start + k * US
-        tester.mark(time - SETTLE, code, "up" if k <= steps else "down")
-        if k < len(path) - 1:
-            if k == steps:
-                tester.set(time - 100 * NS, "TDIR", 0)
-            tester.pulse(time, "TCK")
+    tester = Tester("bottom", start + 8 * US + 50 * NS)
+    stepped(tester, start, list(range(0, 9)))
     return tester
 
 
@@ -207,17 +243,23 @@ def step():
 
 
 def wake():
-    """Wakes to mid-scale, to codes 16 and 240, and after a 5 ns EN pulse."""
-    tester = Tester("wake", 24.05 * US)
-    for index, code in enumerate([128, 16, 240]):
-        base = index * 6 * US
+    """Wakes to mid-scale from the power-down operating point, to codes 16 and
+    240 after 2 us of sleep, and after a 5 ns EN pulse at code 200."""
+    tester = Tester("wake", 22.05 * US)
+    tester.set(0.0, "EN", 0)
+    tester.load(0.3 * US, 128)
+    tester.set(2.0 * US, "EN", 1)
+    tester.mark(2.0 * US, 128, "wake")
+    tester.mark(4.0 * US - SETTLE, 128, "settled")
+    for index, code in enumerate([16, 240]):
+        base = 4 * US + index * 6 * US
         tester.load(base + 0.3 * US, code)
         tester.mark(base + 2.0 * US - SETTLE, code, "loaded")
         tester.set(base + 2.0 * US, "EN", 0)
         tester.set(base + 4.0 * US, "EN", 1)
         tester.mark(base + 4.0 * US, code, "wake")
         tester.mark(base + 6.0 * US - SETTLE, code, "settled")
-    base = 18 * US
+    base = 16 * US
     tester.load(base + 0.3 * US, 200)
     tester.mark(base + 2.0 * US - SETTLE, 200, "loaded")
     tester.set(base + 2.0 * US, "EN", 0)
@@ -259,14 +301,7 @@ def top():
     """Codes 247 to 255 in test mode: the top of ampn's range."""
     start = 1.5 * US
     tester = Tester("top", start + 8 * US + 50 * NS)
-    tester.preset(0.3 * US, 247)
-    tester.load(0.4 * US, 247)
-    tester.set(0.5 * US, "TM", 1)
-    tester.set(0.5 * US, "TDIR", 1)
-    for k in range(9):
-        tester.mark(start + k * US - SETTLE, 247 + k)
-        if k < 8:
-            tester.pulse(start + k * US, "TCK")
+    stepped(tester, start, list(range(247, 256)))
     return tester
 
 
@@ -284,7 +319,7 @@ def powerup():
 
 SCHEDULES = {"carry": carry, "handover": handover, "major": major, "step": step,
              "wake": wake, "droop": droop, "supply": supply, "top": top,
-             "powerup": powerup}
+             "bottom": bottom, "history": history, "powerup": powerup}
 for _direction in ("up", "down"):
     for _part in range(1, len(SWEEP_ENDS)):
         SCHEDULES[f"sweep_{_direction}_{_part}"] = (

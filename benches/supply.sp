@@ -12,6 +12,9 @@
 
 .control
 set num_threads=1
+set xtrtol=2
+set wr_vecnames
+set wr_singlescale
 save i(vvdd) i(vvref)
 tran 5n 16.1u
 wrdata supply.txt i(vvdd) i(vvref)

@@ -10,14 +10,13 @@ and steps it with TCK at 1 us a code, automatic handover, from code 0 up to 255
 takes over an hour of CPU for 256 codes, so the sweep runs as parts of about 50
 codes (benches/stim.py, SWEEP_ENDS), one single-threaded ngspice process each,
 all at once.  Each part starts as a single sweep deck would: reset, preset and
-LOAD of its first code, test mode on.  A conversion from power-on, with OUT at
-VSS, reads about 0.3 LSB away from the same code reached from its neighbour, so
-each part after the first starts two codes early and drops those samples.
-Neighbouring parts share one code, so every step of the sweep lies inside one
-part, and the shared code, converted twice, shows whether a part's start still
+LOAD of its first code, test mode on.  Neighbouring parts share one code, so
+every step of the sweep lies inside one part, and the shared code, converted
+once from power-on and once from its neighbour, shows whether a part's start
 moves its levels (shared_code_lsb).  Part ends lie outside the handover band.
 
-OUT is sampled 10 ns before each step; DNL of every step in LSB = VDD/256
+OUT is sampled 10 ns before each step; DNL of every step in LSB = VDD/256,
+and OUT's excursion beyond its old and new levels in every update
 (benches/post/figures.py).  Exits non-zero when a part's ngspice fails,
 reports an error, or leaves no waveform.
 
@@ -73,6 +72,9 @@ def deck(direction, part, header, netlist):
         "",
         ".control",
         "set num_threads=1",
+        "set xtrtol=2",
+        "set wr_vecnames",
+        "set wr_singlescale",
         "save v(out) v(xdut.seln)",
         f"tran 5n {stop:.6g}",
         f"wrdata {name}.txt v(out) v(xdut.seln)",

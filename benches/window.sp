@@ -24,8 +24,8 @@ Xbias pd vbn vbp vdd 0 bias
 * followers on one input
 Vin in_s 0 {vdd/2}
 Rin in_s in 1k
-Xn in outn outn vdd 0 vbn vbp vdd 0 ampn
-Xp in outp outp vdd 0 vbn vbp vdd 0 ampp
+Xn in outn outn vdd 0 0 vdd vbn vbp vdd 0 ampn
+Xp in outp outp vdd 0 0 vdd vbn vbp vdd 0 ampp
 Cn outn 0 5p
 Cp outp 0 5p
 
@@ -39,7 +39,8 @@ Rtrk trk_s trk 1k
 Vpds pds_s 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 Rpds pds_s pds 1k
 Xtrig out seln up pds vbn vbp vdd 0 schmitt
-Xsel up trk 0 0 pds out seln enn ennb enp enpb vdd 0 select
+* FN, FP and HOLD low: the latch alone chooses the enables
+Xsel up trk 0 0 pds 0 out seln enn ennb enp enpb vdd 0 select
 Cenn enn 0 50f
 Cenp enp 0 50f
 
@@ -49,6 +50,8 @@ Cenp enp 0 50f
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 run
 setplot dc1
 wrdata window_dc.txt v(in) v(outn) v(outp)

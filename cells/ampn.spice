@@ -1,12 +1,17 @@
 *------------------------------------------------------------------------------
 * ampn.spice  NMOS-input class-AB Miller follower
 *------------------------------------------------------------------------------
-.subckt ampn INP INN OUT ENA ENAB VBN VBP VDD VSS
+.subckt ampn INP INN OUT ENA ENAB STEER STEERB VBN VBP VDD VSS
 
 * input pair
-xm1   x    INP  tail VSS sg13_hv_nmos w=20u l=5u ng=2     $ 100 um2 for offset, moderate inversion sets GBW
-xm2   d2   INN  tail VSS sg13_hv_nmos w=20u l=5u ng=2     $ matches xm1
-xmt   tail VBN  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2     $ 10 units, 20 uA tail
+xm1   x    INP  tail VSS sg13_hv_nmos w=8u l=5u ng=2      $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
+xm2   d2   INN  tail VSS sg13_hv_nmos w=8u l=5u ng=2      $ matches xm1
+xmt   td   VBN  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2     $ 10 units, 20 uA tail
+
+* tail steering: into the pair through a transmission gate, or into VDD while STEER is high
+xst1  tail STEERB td  VSS sg13_hv_nmos w=4u l=0.5u       $ on outside the steered part of HOLD
+xst1p tail STEER  td  VDD sg13_hv_pmos w=8u l=0.5u       $ PMOS half: the NMOS runs out of VGS with the tail near VDD - VGS
+xst2  VDD  STEER  td  VSS sg13_hv_nmos w=4u l=0.5u       $ dummy drain keeps xmt in saturation
 
 * mirror load, weak inversion and degenerated to keep VSG low at the top of the range
 xm3   d2   d2   s3   VDD sg13_hv_pmos w=40u l=1.5u ng=4   $ 60 um2 for offset
@@ -15,7 +20,7 @@ xr3   VDD  s3   VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts
 xr4   VDD  s4   VSS      rppd w=1u l=38u                  $ matches xr3
 
 * class-AB bias, PMOS side
-xmbp1 na   na   VDD  VDD sg13_hv_pmos w=7.2u l=0.5u       $ 1/20 replica of xmp
+xmbp1 na   na   VDD  VDD sg13_hv_pmos w=14.4u l=0.5u ng=2 $ 1/20 replica of xmp
 xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=4u l=2u           $ 2x replica of xmcp
 xmbps vbcp VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ 1 unit, 2 uA
 
@@ -39,7 +44,7 @@ xmib3 ym   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
 xmib4 ym   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
 
 * output stage
-xmp   OUT  gp   VDD  VDD sg13_hv_pmos w=144u l=0.5u ng=24 $ 40 uA, wide for 5 mV to VDD at the class-AB floor of 20 uA
+xmp   OUT  gp   VDD  VDD sg13_hv_pmos w=288u l=0.5u ng=48 $ 40 uA, wide for 5 mV to VDD at the ff_hot class-AB floor of 40 uA (F6)
 xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=20u l=0.5u ng=4   $ 40 uA near weak inversion, short L keeps the gate small
 
 * Miller compensation on the first stage's output only. A second capacitor on

@@ -1,12 +1,17 @@
 *------------------------------------------------------------------------------
 * ampp.spice  PMOS-input class-AB Miller follower
 *------------------------------------------------------------------------------
-.subckt ampp INP INN OUT ENA ENAB VBN VBP VDD VSS
+.subckt ampp INP INN OUT ENA ENAB STEER STEERB VBN VBP VDD VSS
 
 * input pair, bulk on the common source so its gate charge follows the input
-xm1   x    INP  tail tail sg13_hv_pmos w=30u l=3.3u ng=2  $ 100 um2 for offset, moderate inversion sets GBW
-xm2   d2   INN  tail tail sg13_hv_pmos w=30u l=3.3u ng=2  $ matches xm1
-xmt   tail VBP  VDD  VDD  sg13_hv_pmos w=40u l=4u ng=4    $ 10 units, 20 uA tail
+xm1   x    INP  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
+xm2   d2   INN  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ matches xm1
+xmt   td   VBP  VDD  VDD  sg13_hv_pmos w=40u l=4u ng=4    $ 10 units, 20 uA tail
+
+* tail steering: into the pair through a transmission gate, or into VSS while STEER is high
+xst1  tail STEER  td  VDD  sg13_hv_pmos w=8u l=0.5u      $ on outside the steered part of HOLD
+xst1n tail STEERB td  VSS  sg13_hv_nmos w=4u l=0.5u      $ NMOS half: the PMOS runs out of VSG with the tail near VSG above VSS
+xst2  VSS  STEERB td  VDD  sg13_hv_pmos w=8u l=0.5u      $ dummy drain keeps xmt in saturation
 
 * mirror load, weak inversion and degenerated to keep VGS low at the bottom of the range
 xm3   d2   d2   s3   VSS sg13_hv_nmos w=80u l=2u ng=8     $ 160 um2 for offset, low VGS
@@ -20,7 +25,7 @@ xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=4u l=2u           $ 2x replica of xmcp
 xmbps vbcp VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ 1 unit, 2 uA
 
 * class-AB bias, NMOS side
-xmbn1 nb   nb   VSS  VSS sg13_hv_nmos w=5.2u l=0.5u         $ 1/20 replica of xmn
+xmbn1 nb   nb   VSS  VSS sg13_hv_nmos w=10.4u l=0.5u ng=2  $ 1/20 replica of xmn
 xmbn2 vbcn vbcn nb   VSS sg13_hv_nmos w=2u l=2u           $ 2x replica of xmcn
 xmbns vbcn VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ 1 unit, 2 uA
 
@@ -40,7 +45,7 @@ xmit4 xm   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ unit
 
 * output stage
 xmp   OUT  gp   VDD  VDD sg13_hv_pmos w=48u l=0.5u ng=8   $ 40 uA near weak inversion, short L keeps the gate small
-xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=104u l=0.5u ng=20  $ 40 uA, wide for 5 mV to VSS at the class-AB floor of 20 uA
+xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=208u l=0.5u ng=40  $ 40 uA, wide for 5 mV to VSS at the ff_hot class-AB floor of 40 uA (F6)
 
 * Miller compensation on the first stage's output only. A second capacitor on
 * the other output gate would need more slewing current than the floating pair has.

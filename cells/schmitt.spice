@@ -13,6 +13,7 @@ xrt  VDD  vh   VSS  rhigh w=0.5u l={(1-fh)*ltot}       $ lengths in ratio of the
 xrm  vh   vl   VSS  rhigh w=0.5u l={(fh-fl)*ltot}       $ tap gap (fh-fl) VDD sets the hysteresis
 xrb  vl   bot  VSS  rhigh w=0.5u l={fl*ltot}            $ bottom leg sets VL = fl VDD
 xnsw bot  pdb  VSS  VSS sg13_hv_nmos w=2u l=0.45u      $ 2 kOhm on, 0.05% of the divider
+xpsw bot  pdb  VDD  VDD sg13_hv_pmos w=0.5u l=0.4u     $ DC path for the opened divider in power-down, minimum size
 
 * tap select: vh while SELN is low, vl while it is high
 xsi1 selb SELN VSS  VSS sg13_hv_nmos w=0.3u l=0.45u     $ SELN complement, minimum size: gate load only

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * select.spice  follower select latch, enables and output clamp
 *------------------------------------------------------------------------------
-.subckt select UP TRK FN FP PD OUT SELN ENN ENNB ENP ENPB VDD VSS
+.subckt select UP TRK FN FP PD HOLD OUT SELN ENN ENNB ENP ENPB VDD VSS
 
 * input inverters
 xiup upb  UP   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
@@ -43,11 +43,12 @@ xlb1 selb q    VDD VSS sel_inv                          $ sel_inv, minimum gate 
 xlb2 sel  selb VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
 xlb3 SELN selb VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
 
-* enables, break-before-make: each waits for the other's output to fall
-xen1 enna selb PD   ENP  VDD VSS sel_nor3               $ sel_nor3, sizes in the gate
+* enables, break-before-make: each waits for the other's output to fall;
+* both parked while HOLD is high
+xen1 enna selb PD   HOLD ENP  VDD VSS sel_nor4          $ sel_nor4, sizes in the gate
 xen2 ENNB enna VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
 xen3 ENN  ENNB VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
-xep1 enpa sel  PD   ENN  VDD VSS sel_nor3               $ sel_nor3, sizes in the gate
+xep1 enpa sel  PD   HOLD ENN  VDD VSS sel_nor4          $ sel_nor4, sizes in the gate
 xep2 ENPB enpa VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
 xep3 ENP  ENPB VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
 
@@ -115,4 +116,15 @@ xnc Y  C VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
 xpa m1 A VDD VDD sg13_hv_pmos w=3u l=0.4u               $ three PMOS in series, tripled
 xpb m2 B m1  VDD sg13_hv_pmos w=3u l=0.4u               $ matches xpa
 xpc Y  C m2  VDD sg13_hv_pmos w=3u l=0.4u               $ matches xpa
+.ends
+
+.subckt sel_nor4 Y A B C D VDD VSS
+xna Y  A VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ parallel, one NMOS pulls down alone
+xnb Y  B VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
+xnc Y  C VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
+xnd Y  D VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
+xpa m1 A VDD VDD sg13_hv_pmos w=4u l=0.4u               $ four PMOS in series, quadrupled
+xpb m2 B m1  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
+xpc m3 C m2  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
+xpd Y  D m3  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
 .ends

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module robrail_seq #(
-    parameter int RESET_CYCLES = 2,
+    parameter int RESET_CYCLES = 3,
     parameter int TRACK_DELAY  = 10,   // code to TRK rise, update
     parameter int WAKE_DELAY   = 25,   // PD fall to TRK rise, wake
     parameter int TRACK_CYCLES = 10    // TRK high time
@@ -23,6 +23,7 @@ module robrail_seq #(
     output logic       trk,
     output logic       fn,
     output logic       fp,
+    output logic       hold_n,
     output logic       pd_n
 );
 
@@ -89,18 +90,80 @@ module robrail_seq #(
 
     // Sleep flop: EN low sets it at once, with or without CLK, and it is
     // released two CLK edges after EN returns, so every sleep ends in a wake.
+    // Its output is PD itself (pd_n), so PD leaves a flop.
     wire  awake_n = en & reset_n;
-    logic sleep, wake_pipe;
+    logic wake_pipe;
     always_ff @(posedge clk or negedge awake_n)
-        if (!awake_n) {sleep, wake_pipe} <= 2'b10;
-        else          {sleep, wake_pipe} <= {~wake_pipe, 1'b1};
+        if (!awake_n) {pd_n, wake_pipe} <= 2'b00;
+        else          {pd_n, wake_pipe} <= {wake_pipe, 1'b1};
+    wire sleep = ~pd_n;
 
-    // update state machine
-    typedef enum logic [2:0] {ASLEEP, RESET, IDLE, SETTLE, TRACK, HOLD} state_t;
-    state_t     state;
-    logic [4:0] timer;
-    logic       waking;
+    // Update state machine.  An update parks the output stages (HOLD) for one
+    // cycle before the plates move, resets T for RESET_CYCLES, idles one
+    // cycle, applies the code and releases HOLD one cycle later.
+    //   update: PARK 1, RESET RESET_CYCLES, IDLE 1, APPLY 1, SETTLE, TRACK
+    //   wake:   RESET RESET_CYCLES + 1 from PD's fall, then as an update
+    typedef enum logic [2:0] {ASLEEP, PARK, RESET, IDLE, APPLY, SETTLE, TRACK, DONE} state_t;
+    state_t     state, state_d;
+    logic [4:0] timer, timer_d;
+    logic       waking, waking_d;
+    logic       hold_now;
 
+    // HOLD is high from PARK to APPLY: a request then restarts at the reset,
+    // since the stages are already parked; later requests park first
+    assign hold_now = (state == PARK || state == RESET || state == IDLE || state == APPLY);
+
+    always_comb begin
+        state_d  = state;
+        timer_d  = timer;
+        waking_d = waking;
+        if (sleep) begin
+            state_d  = ASLEEP;
+            timer_d  = 5'd0;
+            waking_d = 1'b0;
+        end else if (state == ASLEEP) begin
+            // wake: PD has fallen at the previous edge
+            state_d  = RESET;
+            timer_d  = 5'(RESET_CYCLES - 1);
+            waking_d = 1'b1;
+        end else if (request) begin
+            if (hold_now) begin
+                state_d = RESET;
+                timer_d = 5'(RESET_CYCLES - 1);
+            end else begin
+                state_d = PARK;
+                timer_d = 5'd0;
+            end
+            waking_d = 1'b0;
+        end else if (timer != 5'd0) begin
+            timer_d = timer - 5'd1;
+        end else begin
+            case (state)
+                PARK: begin
+                    state_d = RESET;
+                    timer_d = 5'(RESET_CYCLES - 1);
+                end
+                RESET:  state_d = IDLE;
+                IDLE:   state_d = APPLY;
+                APPLY: begin
+                    state_d = SETTLE;
+                    // TRK counts from the code (update) or from PD's fall (wake,
+                    // RESET_CYCLES + 3 edges before the code)
+                    timer_d = waking ? 5'(WAKE_DELAY - RESET_CYCLES - 4) : 5'(TRACK_DELAY - 2);
+                end
+                SETTLE: begin
+                    state_d = TRACK;
+                    timer_d = 5'(TRACK_CYCLES - 1);
+                end
+                TRACK:  state_d = DONE;
+                default: ;
+            endcase
+        end
+    end
+
+    // state and outputs: every output is a flop loaded from the next state,
+    // so no decoded output can glitch between states; the sleep values are
+    // set at once with the sleep flop
     always_ff @(posedge clk or negedge awake_n)
         if (!awake_n) begin
             state  <= ASLEEP;
@@ -108,44 +171,30 @@ module robrail_seq #(
             waking <= 1'b0;
             fn     <= 1'b0;
             fp     <= 1'b0;
-        end else if (sleep) begin
-            state  <= ASLEEP;
-            timer  <= 5'd0;
-            waking <= 1'b0;
-        end else if (state == ASLEEP || request) begin
-            state  <= RESET;
-            timer  <= 5'(RESET_CYCLES - 1);
-            waking <= (state == ASLEEP);
-            fn     <= tm_sync[1] && tsel_sync[3:2] == 2'b10;
-            fp     <= tm_sync[1] && tsel_sync[3:2] == 2'b01;
-        end else if (timer != 5'd0) begin
-            timer <= timer - 5'd1;
+            rst_n  <= 1'b0;
+            hold_n <= 1'b0;
+            trk    <= 1'b0;
+            b      <= 8'd0;
         end else begin
-            case (state)
-                RESET: begin
-                    state <= IDLE;
-                    timer <= 5'd0;
-                end
-                IDLE: begin
-                    state <= SETTLE;
-                    // wake: TRK counts from PD's fall, RESET_CYCLES + 2 edges earlier
-                    timer <= waking ? 5'(WAKE_DELAY - RESET_CYCLES - 3) : 5'(TRACK_DELAY - 1);
-                end
-                SETTLE: begin
-                    state <= TRACK;
-                    timer <= 5'(TRACK_CYCLES - 1);
-                end
-                TRACK: state <= HOLD;
-                default: ;
-            endcase
+            state  <= state_d;
+            timer  <= timer_d;
+            waking <= waking_d;
+            // TSEL applies from the next update or wake
+            if (!sleep && (state == ASLEEP || request)) begin
+                fn <= tm_sync[1] && tsel_sync[3:2] == 2'b10;
+                fp <= tm_sync[1] && tsel_sync[3:2] == 2'b01;
+            end
+            rst_n  <= !(state_d == ASLEEP || state_d == RESET);
+            hold_n <= !(state_d == ASLEEP || state_d == PARK || state_d == RESET ||
+                        state_d == IDLE || state_d == APPLY);
+            trk    <= (state_d == TRACK);
+            // the plates keep the old code while the stages park
+            if (state_d == PARK)
+                b <= b;
+            else if (state_d == APPLY || state_d == SETTLE || state_d == TRACK || state_d == DONE)
+                b <= code;
+            else
+                b <= 8'd0;
         end
-
-    // outputs
-    always_comb begin
-        pd_n  = ~sleep;
-        rst_n = !(sleep || state == ASLEEP || state == RESET);
-        trk   = (state == TRACK) && !sleep;
-        b     = (state == SETTLE || state == TRACK || state == HOLD) && !sleep ? code : 8'd0;
-    end
 
 endmodule

@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from measure import (MeasureError, dnl, edges, inl_endpoint, joined_sweep, read_wrdata,
-                     reversals, sample, settle_time, slew, worst)
+from measure import (MeasureError, dnl, edges, excursion, inl_endpoint, joined_sweep, read_wrdata,
+                     reversals, sample, settle_time, slew, spread, updates_excursion, worst)
 
 CASES = ROOT / "tests" / "cases"
 LSB = 3.3 / 256
@@ -161,23 +161,92 @@ def test_edges_direction():
 # ---------------------------------------------------------------- reading
 
 def test_read_wrdata_case():
-    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out", "seln"])
+    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out", "xdut.seln"])
     assert time.tolist() == [0.0, 1e-6, 2e-6]
     assert wave["out"].tolist() == [0.0, 1.5, 3.0]
-    assert wave["seln"].tolist() == [0.0, 0.0, 3.3]
+    assert wave["xdut.seln"].tolist() == [0.0, 0.0, 3.3]
     assert sample(time, wave["out"], 1.5e-6)[0] == pytest.approx(2.25)
+
+
+def test_read_wrdata_columns_by_name_in_any_order():
+    _, wave = read_wrdata(CASES / "wrdata_two.txt", ["xdut.seln", "v(out)"])
+    assert wave["xdut.seln"][-1] == 3.3
+    assert wave["v(out)"][-1] == 3.0
 
 
 def test_read_wrdata_missing_and_garbled(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt", ["out"])
     with pytest.raises(MeasureError):
-        read_wrdata(CASES / "wrdata_garbled.txt", ["out", "seln"])
+        read_wrdata(CASES / "wrdata_garbled.txt", ["out", "xdut.seln"])
     with pytest.raises(MeasureError):
-        read_wrdata(CASES / "wrdata_two.txt", ["out"])
-    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out", "seln"])
+        read_wrdata(CASES / "wrdata_no_header.txt", ["out"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wrdata_two.txt", ["out", "seln"])
+    time, wave = read_wrdata(CASES / "wrdata_two.txt", ["out"])
     with pytest.raises(MeasureError):
         sample(time, wave["out"], 5e-6)
+
+
+# ---------------------------------------------------------------- excursion
+
+def glitch(depth, width=100e-9):
+    """1 V held, a triangular dip of depth at 1 us, then a step up to 2 V at 3 us."""
+    time = np.linspace(0, 4e-6, 4001)
+    out = np.where(time < 3e-6, 1.0, 2.0)
+    dip = np.clip(1 - np.abs(time - 1e-6) / (width / 2), 0, None) * depth
+    return time, out - dip
+
+
+def test_excursion_of_a_known_dip():
+    time, out = glitch(0.05)
+    peak, impulse = excursion(time, out, 0.5e-6, 3.9e-6, 1.0, 2.0)
+    assert peak == pytest.approx(0.05, rel=1e-3)
+    assert impulse == pytest.approx(0.5 * 0.05 * 100e-9, rel=1e-2)
+    peak, _ = excursion(time, out, 0.5e-6, 3.9e-6, 2.0, 1.0)
+    assert peak == pytest.approx(0.05, rel=1e-3)
+
+
+def test_excursion_inside_the_span_is_zero():
+    time, out = glitch(0.0)
+    assert excursion(time, out, 0.5e-6, 3.9e-6, 1.0, 2.0) == (0.0, 0.0)
+
+
+def test_excursion_above_the_span_counts_too():
+    time = np.linspace(0, 1e-6, 1001)
+    out = 1.0 + 0.02 * np.exp(-((time - 0.5e-6) / 20e-9) ** 2)
+    peak, _ = excursion(time, out, 0, 1e-6, 0.9, 1.0)
+    assert peak == pytest.approx(0.02, rel=1e-3)
+
+
+def test_updates_excursion_picks_the_worst_in_both_orders():
+    lsb = 3.3 / 256
+    time = np.linspace(0, 3e-6, 3001)
+    out = np.ones_like(time)
+    out -= np.clip(1 - np.abs(time - 0.5e-6) / 50e-9, 0, None) * 3 * lsb
+    out -= np.clip(1 - np.abs(time - 1.5e-6) / 50e-9, 0, None) * 1 * lsb
+    peak, impulse, index = updates_excursion(time, out, [0.1e-6, 1.0e-6, 2.0e-6], lsb)
+    assert (peak, index) == (pytest.approx(3.0, rel=1e-3), 0)
+    peak, _, index = updates_excursion(time[::-1] * -1 + 3e-6, out[::-1], [1.0e-6, 2.0e-6, 2.9e-6], lsb)
+    assert (peak, index) == (pytest.approx(3.0, rel=1e-3), 1)
+    assert impulse == pytest.approx(3 * lsb * 50e-9 * 1e9, rel=1e-2)
+
+
+def test_excursion_rejects_an_empty_window():
+    time, out = glitch(0.05)
+    with pytest.raises(MeasureError):
+        excursion(time, out, 2e-6, 1e-6, 1.0, 2.0)
+    with pytest.raises(MeasureError):
+        excursion(time, out, 5e-6, 6e-6, 1.0, 2.0)
+    with pytest.raises(MeasureError):
+        updates_excursion(time, out, [1e-6], 0.01)
+
+
+def test_spread_known_answer():
+    lsb = 3.3 / 256
+    assert spread([1.0, 1.0 + 0.1 * lsb, 1.0 - 0.05 * lsb], lsb) == pytest.approx(0.15)
+    with pytest.raises(MeasureError):
+        spread([1.0], lsb)
 
 
 # ---------------------------------------------------------------- follower range

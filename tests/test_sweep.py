@@ -53,23 +53,32 @@ def test_error_lines_are_found(tmp_path):
     assert sweep.failures(log) == []
 
 
-def write_part(folder, direction, part, error_at=None, error=0.0, warmup_error=0.0):
-    """An ideal DAC waveform at the part's sample marks, wrdata columns."""
+def write_part(folder, direction, part, error_at=None, error=0.0, first_error=0.0, dip=0.0):
+    """An ideal DAC waveform at the part's sample marks, as wrdata writes it.
+
+    first_error moves the part's first conversion, from power-on; dip puts a
+    dip of that many LSB below both levels into the part's first update.
+    """
     name = f"sweep_{direction}_{part}"
     marks = schedule(name).samples
     rows = []
-    for time, code, label in marks:
+    for index, (time, code, label) in enumerate(marks):
         level = code * LSB + (error * LSB if code == error_at else 0.0)
-        level += warmup_error * LSB if label == "warmup" else 0.0
+        level += first_error * LSB if index == 0 else 0.0
         rows.append((time - 5e-9, level))
         rows.append((time + 5e-9, level))
+        if index == 0 and dip:
+            rows.append((time + 100e-9, min(level, level + LSB * (1 if direction == "up" else -1))
+                         - dip * LSB))
     first = rows[0][1]
     rows.insert(0, (0.0, first))
+    rows.sort()
     work = folder / f"part{part}"
     work.mkdir(parents=True, exist_ok=True)
     seln = lambda level: VDD if level > 127 * LSB else 0.0
     (work / f"{name}.txt").write_text(
-        "".join(f"{t:.9e} {v:.9e} {t:.9e} {seln(v):.9e}\n" for t, v in rows))
+        " time v(out) v(xdut.seln)\n"
+        + "".join(f"{t:.9e} {v:.9e} {seln(v):.9e}\n" for t, v in rows))
 
 
 def test_sweep_figures_known_answer(tmp_path):
@@ -80,6 +89,7 @@ def test_sweep_figures_known_answer(tmp_path):
     assert result["dnl_min_lsb"] == pytest.approx(-0.3, abs=1e-6)
     assert result["shared_code_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert result["handovers"] == 1 and result["handover0_code"] == 128
+    assert result["excursion_peak_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_sweep_figures_missing_part_fails(tmp_path):
@@ -89,11 +99,19 @@ def test_sweep_figures_missing_part_fails(tmp_path):
         figures.sweep(tmp_path, VDD, "down")
 
 
-def test_sweep_figures_drop_the_warmup_codes(tmp_path):
-    # a part's first conversions, from power-on, read high; they must not count
+def test_sweep_figures_show_a_power_on_conversion_that_reads_off(tmp_path):
+    # the first conversion of each part comes from power-on: its error shows
+    # in the shared code and in the part's first step, none is dropped
     for part in range(1, 6):
-        write_part(tmp_path, "up", part, warmup_error=0.5)
+        write_part(tmp_path, "up", part, first_error=0.3 if part == 3 else 0.0)
     result = figures.sweep(tmp_path, VDD, "up")
-    assert result["dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
-    assert result["shared_code_lsb"] == pytest.approx(0.0, abs=1e-6)
-    assert any(m[2] == "warmup" for m in schedule("sweep_up_2").samples)
+    assert result["shared_code_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert result["dnl_lsb"] == pytest.approx(-0.3, abs=1e-6)
+    assert not any(m[2] for m in schedule("sweep_up_2").samples)
+
+
+def test_sweep_figures_find_an_update_dip(tmp_path):
+    for part in range(1, 6):
+        write_part(tmp_path, "up", part, dip=1.5 if part == 4 else 0.0)
+    result = figures.sweep(tmp_path, VDD, "up")
+    assert result["excursion_peak_lsb"] == pytest.approx(1.5, rel=1e-3)

@@ -16,14 +16,17 @@ Rvddl vddl_s vddl 0.5
 * tester and sequencer
 Xstim clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0 vddl 0 stim
 Xlogic clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n vddl 0 robrail_logic
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n vddl 0 robrail_logic
 
 * macro with its 5 pF load
-Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n robrail
+Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n robrail
 Cload out 0 5p
 
 * reltol = 1e-4: with the default the solver stopped sweeps and handover with
-* "timestep too small".  rshunt: 1 TOhm from every node gives the power-down
-* operating point a DC path through opened dividers; it adds about 2 pA on T,
-* far under the droop budget.
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* "timestep too small".  convstep, convabsstep: the CLK bridge no longer limits
+* its input's step per Newton iteration (a quarter of all iterations, same
+* points and figures).  rshunt (1 TOhm on every node) stays until the
+* power-down operating point converges without it (F8): every node has a DC
+* terminal, but without rshunt the solver fails on nodes between devices that
+* are all off in power-down.
+.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100 rshunt=1e12

@@ -19,10 +19,11 @@ Rvddl vddl_s vddl 0.5
 * tester, sequencer, macro and load
 Xstim clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0 vddl 0 stim
 Xlogic clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0
-+ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n vddl 0 robrail_logic
-Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n robrail
++ lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n vddl 0 robrail_logic
+Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n robrail
 Cload out 0 5p
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* as benches/include/macro.spice, rshunt included (F8 open)
+.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100 rshunt=1e12
 
 * latch starting states: way = 1 or 0, set by the deck
 
@@ -39,5 +40,6 @@ Cload out 0 5p
 .ic v(xdut.xls_fn.n)={way*vdd} v(xdut.xls_fn.nb)={(1-way)*vdd}
 .ic v(xdut.xls_fp.n)={way*vdd} v(xdut.xls_fp.nb)={(1-way)*vdd}
 .ic v(xdut.xls_pd.n)={way*vdd} v(xdut.xls_pd.nb)={(1-way)*vdd}
+.ic v(xdut.xls_hold.n)={way*vdd} v(xdut.xls_hold.nb)={(1-way)*vdd}
 .ic v(xdut.xselect.q)={way*vdd} v(xdut.xselect.qb)={(1-way)*vdd}
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from measure import (MeasureError, dnl, edges, inl_endpoint, joined_sweep, read_wrdata, report,
-                     reversals, sample, settle_time, slew, worst)
+                     reversals, sample, settle_time, slew, spread, updates_excursion, worst)
 from stim import schedule, sweep_parts
 
 
@@ -52,14 +52,16 @@ def absolute_errors(codes, levels, vdd, lsb):
 def sweep(folder, vdd, direction):
     """Every-code sweep run in parts (benches/sweep.py), part N in folder/partN."""
     lsb = vdd / 256
-    parts, selections = [], []
+    parts, selections, peaks, impulses = [], [], [], []
     for part in range(1, len(sweep_parts(direction)) + 1):
         name = f"sweep_{direction}_{part}"
-        time, wave = read_wrdata(folder / f"part{part}" / f"{name}.txt", ["out", "seln"])
-        rows = [m for m in schedule(name).samples if m[2] != "warmup"]
-        at, codes = np.array([m[0] for m in rows]), np.array([m[1] for m in rows])
+        time, wave = read_wrdata(folder / f"part{part}" / f"{name}.txt", ["out", "xdut.seln"])
+        at, codes = marks(name)
         parts.append((codes, sample(time, wave["out"], at)))
-        selections.append(sample(time, wave["seln"], at) > vdd / 2)
+        selections.append(sample(time, wave["xdut.seln"], at) > vdd / 2)
+        peak, impulse, _ = updates_excursion(time, wave["out"], at, lsb)
+        peaks.append(peak)
+        impulses.append(impulse)
     steps, shared = joined_sweep(parts, lsb)
     codes = np.concatenate([c if i == 0 else c[1:] for i, (c, _) in enumerate(parts)])
     levels = np.concatenate([v if i == 0 else v[1:] for i, (_, v) in enumerate(parts)])
@@ -67,7 +69,8 @@ def sweep(folder, vdd, direction):
     changes = np.nonzero(np.diff(selection.astype(int)))[0]
     figures = {"dnl_lsb": worst(steps), "dnl_max_lsb": steps.max(), "dnl_min_lsb": steps.min(),
                "shared_code_lsb": worst(shared),
-               "reversals": reversals(codes, levels), "handovers": len(changes)}
+               "reversals": reversals(codes, levels), "handovers": len(changes),
+               "excursion_peak_lsb": max(peaks), "excursion_impulse_nvs": max(impulses)}
     for index, change in enumerate(changes[:2]):
         figures[f"handover{index}_code"] = codes[change + 1]
         figures[f"handover{index}_dnl_lsb"] = steps[change]
@@ -76,7 +79,7 @@ def sweep(folder, vdd, direction):
 
 
 def carry(folder, vdd):
-    time, wave = read_wrdata(folder / "carry.txt", ["out", "seln"])
+    time, wave = read_wrdata(folder / "carry.txt", ["out", "xdut.seln"])
     lsb = vdd / 256
     rows = schedule("carry").samples
     figures, worst_steps = {}, []
@@ -85,7 +88,7 @@ def carry(folder, vdd):
         codes = np.array([m[1] for m in rows if m[2] == label])
         levels = sample(time, wave["out"], at)
         steps = dnl(codes, levels, lsb)
-        selection = sample(time, wave["seln"], at) > vdd / 2
+        selection = sample(time, wave["xdut.seln"], at) > vdd / 2
         follower = label.split("/")[1]
         if np.any(selection != (follower == "ampn")):
             raise MeasureError(f"carry window {label}: the held follower did not drive")
@@ -98,38 +101,72 @@ def carry(folder, vdd):
 
 
 def handover(folder, vdd):
-    time, wave = read_wrdata(folder / "handover.txt", ["out", "seln", "rst"])
+    """Each window: the handover code, its DNL, reversals, latch changes and excursion."""
+    time, wave = read_wrdata(folder / "handover.txt", ["out", "xdut.seln"])
     lsb = vdd / 256
-    at, codes = marks("handover")
-    levels = sample(time, wave["out"], at)
-    steps = dnl(codes, levels, lsb)
-    selection = sample(time, wave["seln"], at) > vdd / 2
-    changes = np.nonzero(np.diff(selection.astype(int)))[0]
-    if changes.size == 0:
-        raise MeasureError("handover: the selection never changed in the window")
-    # latch changes within each update, counted between successive samples
-    seln_edges = np.sort(np.concatenate([edges(time, wave["seln"], vdd / 2, True),
-                                         edges(time, wave["seln"], vdd / 2, False)]))
-    per_update = np.histogram(seln_edges, bins=at)[0] if seln_edges.size else np.zeros(1)
-    # lowest OUT during each reset pulse
-    rst_on = edges(time, wave["rst"], vdd / 2, True)
-    rst_off = edges(time, wave["rst"], vdd / 2, False)
-    dips = []
-    for start in rst_on:
-        later = rst_off[rst_off > start]
-        if later.size:
-            stop = later[0] + 100e-9
-            window = (time >= start) & (time <= stop)
-            if window.any():
-                before = sample(time, wave["out"], start)[0]
-                dips.append(before - wave["out"][window].min())
-    figures = {"dnl_lsb": worst(steps[changes]), "reversals": reversals(codes, levels),
-               "max_latch_changes": int(per_update.max()),
-               "reset_dip_max_v": max(dips) if dips else float("nan")}
-    for change in changes:
-        direction = "up" if codes[change + 1] > codes[change] else "down"
+    seln_edges = np.sort(np.concatenate([edges(time, wave["xdut.seln"], vdd / 2, True),
+                                         edges(time, wave["xdut.seln"], vdd / 2, False)]))
+    figures, handover_steps, reversed_steps, latch_changes = {}, [], 0, []
+    peaks, impulses = [], []
+    for direction in ("up", "down"):
+        at, codes = marks("handover", direction)
+        levels = sample(time, wave["out"], at)
+        steps = dnl(codes, levels, lsb)
+        selection = sample(time, wave["xdut.seln"], at) > vdd / 2
+        changes = np.nonzero(np.diff(selection.astype(int)))[0]
+        if changes.size != 1:
+            raise MeasureError(f"handover {direction}: the selection changed {changes.size} "
+                               f"times in the window, expected once")
+        change = changes[0]
         figures[f"code_{direction}"] = codes[change + 1]
         figures[f"dnl_{direction}_lsb"] = steps[change]
+        handover_steps.append(steps[change])
+        reversed_steps += reversals(codes, levels)
+        latch_changes.append(int(np.histogram(seln_edges, bins=at)[0].max()))
+        peak, impulse, worst_update = updates_excursion(time, wave["out"], at, lsb)
+        figures[f"excursion_peak_{direction}_lsb"] = peak
+        figures[f"excursion_peak_{direction}_code"] = codes[worst_update + 1]
+        peaks.append(peak)
+        impulses.append(impulse)
+    return {"dnl_lsb": worst(handover_steps), "reversals": reversed_steps,
+            "max_latch_changes": max(latch_changes),
+            "excursion_peak_lsb": max(peaks), "excursion_impulse_nvs": max(impulses), **figures}
+
+
+def history(folder, vdd):
+    """Spread of each target code's level over the codes it was reached from."""
+    time, wave = read_wrdata(folder / "history.txt", ["out", "xdut.seln"])
+    lsb = vdd / 256
+    rows = [m for m in schedule("history").samples if m[2] != "before"]
+    at = np.array([m[0] for m in rows])
+    levels = sample(time, wave["out"], at)
+    on_ampn = sample(time, wave["xdut.seln"], at) > vdd / 2
+    figures, groups = {}, {}
+    for (_, code, label), level, ampn in zip(rows, levels, on_ampn):
+        before = int(label.split("/")[1])
+        group = str(code)
+        if code == 128:
+            expected = before in (255, 129)
+            if ampn != expected:
+                raise MeasureError(f"history: code 128 from {before} not on "
+                                   f"{'ampn' if expected else 'ampp'}")
+            group = "128n" if expected else "128p"
+        groups.setdefault(group, []).append(level)
+        figures[f"err_{code}_from_{before}_lsb"] = (level - code * vdd / 256) / lsb
+    spreads = {f"spread_{group}_lsb": spread(values, lsb) for group, values in groups.items()}
+    return {"spread_lsb": max(spreads.values()), **spreads, **figures}
+
+
+def bottom(folder, vdd):
+    """Codes 0 to 8: DNL of each step and each level against code/256 of VDD."""
+    time, wave = read_wrdata(folder / "bottom.txt", ["out"])
+    lsb = vdd / 256
+    at, codes = marks("bottom")
+    levels = sample(time, wave["out"], at)
+    errors = (levels - codes * vdd / 256) / lsb
+    figures = {"dnl_lsb": worst(dnl(codes, levels, lsb)), "err_lsb": worst(errors),
+               "reversals": reversals(codes, levels)}
+    figures.update({f"err_{code}_lsb": error for code, error in zip(codes, errors)})
     return figures
 
 
@@ -149,41 +186,70 @@ def step(folder, vdd):
     time, wave = read_wrdata(folder / "step.txt", ["out"])
     lsb = vdd / 256
     rows = schedule("step").samples
-    figures = {}
+    figures, peaks, impulses = {}, [], []
     for index, name in ((0, "rise"), (2, "fall")):
         start, _, _ = rows[index]
-        settled_at = rows[index + 1][0]
+        settled_at, code, _ = rows[index + 1]
         final = sample(time, wave["out"], settled_at)[0]
         window = (time >= start) & (time <= settled_at)
         figures[f"t_{name}_us"] = settle_time(time[window], wave["out"][window], start,
                                               final, lsb / 2) * 1e6
+        figures[f"err_{name}_lsb"] = (final - code * vdd / 256) / lsb
         figures[f"slew_{name}_v_per_us"] = slew(time[window], wave["out"][window],
                                                 0.2 * vdd, 0.8 * vdd) * 1e-6
-    return figures
+        peak, impulse, _ = updates_excursion(time, wave["out"], [start, settled_at], lsb)
+        figures[f"excursion_peak_{name}_lsb"] = peak
+        peaks.append(peak)
+        impulses.append(impulse)
+    return {**figures, "excursion_peak_lsb": max(peaks), "excursion_impulse_nvs": max(impulses)}
+
+
+def absolute_settle(time, values, start, stop, code, vdd):
+    """Time from start to within 0.5 LSB of code/256 of VDD, staying there until stop.
+
+    None when OUT is outside that band at stop: the figure is then left out,
+    so its row fails as unmeasured instead of passing on a wrong level.
+    """
+    window = time <= stop
+    try:
+        return settle_time(time[window], values[window], start, code * vdd / 256,
+                           vdd / 512) * 1e6
+    except MeasureError as error:
+        print(f"figures.py wake: code {code}: {error} (within 0.5 LSB of "
+              f"{code}/256 of VDD); its settling time is not printed", file=sys.stderr)
+        return None
 
 
 def wake(folder, vdd):
-    time, wave = read_wrdata(folder / "wake.txt", ["out", "clamp"])
+    time, wave = read_wrdata(folder / "wake.txt", ["out", "xdut.pd"])
     lsb = vdd / 256
     rows = schedule("wake").samples
     figures = {}
     index = 0
     while index < len(rows):
         time_mark, code, label = rows[index]
-        if label == "loaded" and rows[index + 1][2] == "wake":
+        if label == "wake":
+            settled = rows[index + 1][0]
+            final = sample(time, wave["out"], settled)[0]
+            t_settle = absolute_settle(time, wave["out"], time_mark, settled, code, vdd)
+            name = "t_settle_us" if code == 128 else f"t_settle_{code}_us"
+            if t_settle is not None:
+                figures[name] = t_settle
+            figures[f"err{code}_lsb"] = (final - code * vdd / 256) / lsb
+            if code == 128:
+                release = edges(time, wave["xdut.pd"], vdd / 2, False)
+                release = release[release > time_mark]
+                if release.size == 0:
+                    raise MeasureError("wake: PD never fell after EN rose")
+                figures["pd_release_ns"] = (release[0] - time_mark) * 1e9
+            index += 2
+        elif label == "loaded" and rows[index + 1][2] == "wake":
             woke, settled = rows[index + 1][0], rows[index + 2][0]
             final = sample(time, wave["out"], settled)[0]
             loaded = sample(time, wave["out"], time_mark)[0]
-            window = time <= settled
-            t_settle = settle_time(time[window], wave["out"][window], woke, final, lsb / 2) * 1e6
-            if code == 128:
-                figures["t_settle_us"] = t_settle
-                figures["err128_lsb"] = (loaded - 128 * vdd / 256) / lsb
-                release = edges(time, wave["clamp"], vdd / 2, False)
-                release = release[release > woke]
-                if release.size:
-                    figures["clamp_release_ns"] = (release[0] - woke) * 1e9
-            figures[f"t_settle_{code}_us"] = t_settle
+            t_settle = absolute_settle(time, wave["out"], woke, settled, code, vdd)
+            if t_settle is not None:
+                figures[f"t_settle_{code}_us"] = t_settle
             figures[f"wake_vs_load_{code}_lsb"] = (final - loaded) / lsb
             index += 3
         elif label == "loaded" and rows[index + 1][2] == "glitch":
@@ -198,7 +264,7 @@ def wake(folder, vdd):
 
 
 def droop(folder, vdd):
-    time, wave = read_wrdata(folder / "droop.txt", ["out", "seln"])
+    time, wave = read_wrdata(folder / "droop.txt", ["out", "xdut.seln"])
     lsb = vdd / 256
     rows = schedule("droop").samples
     figures, changes = {}, []
@@ -206,7 +272,7 @@ def droop(folder, vdd):
         before, after = sample(time, wave["out"], [start[0], end[0]])
         figures[f"droop_{start[1]}_lsb"] = abs(after - before) / lsb
         window = (time >= start[0]) & (time <= end[0])
-        selection = wave["seln"][window] > vdd / 2
+        selection = wave["xdut.seln"][window] > vdd / 2
         changes.append(int(np.count_nonzero(np.diff(selection.astype(int)))))
     figures = {"droop_lsb": max(figures.values()), **figures,
                "hold_latch_changes": max(changes)}
@@ -214,9 +280,9 @@ def droop(folder, vdd):
 
 
 def supply(folder, vdd):
-    time, wave = read_wrdata(folder / "supply.txt", ["ivdd", "ivref"])
+    time, wave = read_wrdata(folder / "supply.txt", ["i(vvdd)", "i(vvref)"])
     rows = {label: t for t, _, label in schedule("supply").samples}
-    current = -(wave["ivdd"] + wave["ivref"])   # ngspice source currents are negative
+    current = -(wave["i(vvdd)"] + wave["i(vvref)"])   # ngspice source currents are negative
 
     def mean(start, stop):
         window = (time >= start) & (time <= stop)
@@ -278,29 +344,33 @@ def window(folder, vdd):
 def powerup(folder, vdd):
     lsb = vdd / 256
     rows = {label: (t, code) for t, code, label in schedule("powerup").samples}
-    time, wave = read_wrdata(folder / "powerup.txt", ["out", "pd", "enn", "enp"])
+    time, wave = read_wrdata(folder / "powerup.txt", ["out", "xdut.pd", "xdut.enn", "xdut.enp"])
     window = (time >= rows["missing_start"][0]) & (time <= rows["missing_end"][0])
     if np.count_nonzero(window) < 2:
         raise MeasureError("powerup: no samples while VDDL is missing")
     settled, code = rows["settled"]
-    return {"pd_min_v": wave["pd"][window].min(),
-            "enable_max_v": max(wave["enn"][window].max(), wave["enp"][window].max()),
+    return {"pd_min_v": wave["xdut.pd"][window].min(),
+            "enable_max_v": max(wave["xdut.enn"][window].max(), wave["xdut.enp"][window].max()),
             "out_max_v": wave["out"][window].max(),
             "final_err_lsb": (sample(time, wave["out"], settled)[0] - code * vdd / 256) / lsb}
 
 
 def charge(folder, vdd):
     """Charge taken from T by the follower inputs, against T."""
-    time, wave = read_wrdata(folder / "charge.txt", ["src", "t"])
+    time, wave = read_wrdata(folder / "charge.txt", ["src", "t", "cdrive"])
+    drive = wave["cdrive"][0]
+    if not 1e-12 < drive < 1e-9 or np.ptp(wave["cdrive"]) > 0:
+        raise MeasureError(f"charge: drive capacitance {drive:.3e} F is not one value in range")
     window = (time >= 2.0e-6) & (wave["t"] > 0.02 * vdd) & (wave["t"] < 0.98 * vdd)
     if np.count_nonzero(window) < 10:
         raise MeasureError("charge: too few samples on the ramp")
     top = wave["t"][window]
-    charge = 8e-12 * (wave["src"][window] - top)
+    charge = drive * (wave["src"][window] - top)
     fit = np.polyfit(top, charge, 1)
     residual = charge - np.polyval(fit, top)
-    lsb_charge = 8e-12 * vdd / 256
-    return {"q_span_fc": (charge.max() - charge.min()) * 1e15,
+    lsb_charge = drive * vdd / 256
+    return {"c_drive_pf": drive * 1e12,
+            "q_span_fc": (charge.max() - charge.min()) * 1e15,
             "c_linear_ff": fit[0] * 1e15,
             "q_nonlinear_fc": (residual.max() - residual.min()) * 1e15,
             "q_nonlinear_lsb": (residual.max() - residual.min()) / lsb_charge}
@@ -308,7 +378,8 @@ def charge(folder, vdd):
 
 BENCHES = {"sweep_up": lambda f, v: sweep(f, v, "up"),
            "sweep_down": lambda f, v: sweep(f, v, "down"),
-           "carry": carry, "handover": handover, "major": major, "step": step,
+           "carry": carry, "handover": handover, "history": history, "bottom": bottom,
+           "major": major, "step": step,
            "wake": wake, "droop": droop, "supply": supply, "top": top,
            "window": window, "powerup": powerup, "charge": charge}
 

@@ -20,25 +20,40 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------- reading
 
 def read_wrdata(path, names):
-    """Reads an ngspice wrdata file of len(names) vectors: columns t v t v ...
+    """Reads an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
-    Returns (time, {name: values}).
+    The first line names the columns (the scale, such as time, then v(out),
+    v(xdut.seln), i(vvdd) ...).  A vector is asked for by its name with or without v( ), so "out"
+    finds v(out).  Returns (time, {name: values}).
     """
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such file")
-    rows = []
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * len(names):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
-                                   f"expected {2 * len(names)}")
-            try:
-                rows.append([float(value) for value in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        lines = [line.split() for line in handle]
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = [name.lower() for name in lines[0]]
+    try:
+        float(header[0])
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    except ValueError:
+        pass
+    columns = {}
+    for name in names:
+        wanted = [name.lower(), f"v({name.lower()})"]
+        found = [index for index, column in enumerate(header) if column in wanted]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {len(found)} columns named {name}")
+        columns[name] = found[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
@@ -47,7 +62,7 @@ def read_wrdata(path, names):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    return time, {name: data[:, index] for name, index in columns.items()}
 
 
 def sample(time, values, at):
@@ -205,6 +220,52 @@ def slew(time, values, low, high):
     if not candidates:
         raise MeasureError("no complete edge between the slew levels")
     return float(min(candidates)[1])
+
+
+def excursion(time, values, start, stop, old, new):
+    """OUT outside the span of its old and new levels between start and stop.
+
+    Returns (peak, impulse): the largest distance outside [min(old, new),
+    max(old, new)] in volts, and its time integral in volt-seconds.
+    """
+    if stop <= start:
+        raise MeasureError("excursion window must have stop after start")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"excursion window {start:.4e} to {stop:.4e} s holds no samples")
+    t, v = time[window], values[window]
+    low, high = min(old, new), max(old, new)
+    outside = np.maximum(v - high, 0.0) + np.maximum(low - v, 0.0)
+    return float(outside.max()), float(np.trapezoid(outside, t))
+
+
+def updates_excursion(time, values, marks, lsb):
+    """Worst excursion over the updates between successive sample marks.
+
+    marks: times at which OUT holds the code of one update, in order; update k
+    runs from marks[k] to marks[k + 1].  Returns (peak in LSB, impulse in nV s,
+    index of the update with the highest peak).
+    """
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasureError("need two marks for an update")
+    levels = sample(time, values, marks)
+    peaks, impulses = [], []
+    for index in range(marks.size - 1):
+        peak, impulse = excursion(time, values, marks[index], marks[index + 1],
+                                  levels[index], levels[index + 1])
+        peaks.append(peak)
+        impulses.append(impulse)
+    worst_update = int(np.argmax(peaks))
+    return peaks[worst_update] / lsb, max(impulses) * 1e9, worst_update
+
+
+def spread(levels, lsb):
+    """Largest minus smallest of one code's levels, in LSB."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2:
+        raise MeasureError("a spread needs at least two levels")
+    return float((levels.max() - levels.min()) / lsb)
 
 
 # ---------------------------------------------------------------- printing

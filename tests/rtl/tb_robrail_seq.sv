@@ -10,12 +10,19 @@ module tb_robrail_seq;
     logic [1:0] tsel = 2'b00;
     logic [7:0] d = 8'd0;
     wire  [7:0] b;
-    wire        rst_n, trk, fn, fp, pd_n;
+    wire        rst_n, trk, fn, fp, hold_n, pd_n;
 
     int failures = 0;
     int checks   = 0;
+    int hold_before;
+    logic [7:0] b_park;
+    logic [7:0] last_code = 8'd0;
 
-    robrail_seq dut (.*);
+    // the wake holds the reset one cycle longer than an update, from PD's fall
+    localparam int RESET_CYCLES = 3;
+    localparam int WAKE_RESET   = RESET_CYCLES + 1;
+
+    robrail_seq #(.RESET_CYCLES(RESET_CYCLES)) dut (.*);
 
     // 50 MHz clock that can stop
     always #10 if (clk_run) clk = ~clk;
@@ -32,7 +39,14 @@ module tb_robrail_seq;
 
     // Outputs must never be unknown once RSTN has been applied
     always @(negedge clk)
-        if (^{b, rst_n, trk, fn, fp, pd_n} === 1'bx) fail("unknown output");
+        if (^{b, rst_n, trk, fn, fp, hold_n, pd_n} === 1'bx) fail("unknown output");
+
+    // HOLD covers the reset and is high in sleep, at every sample
+    always @(negedge clk) begin
+        if (pd_n === 1'b0 && hold_n !== 1'b0) fail("HOLD low in sleep");
+        if (rst_n === 1'b0 && hold_n !== 1'b0) fail("HOLD low during the reset");
+        if (trk === 1'b1 && hold_n !== 1'b1) fail("HOLD high during TRK");
+    end
 
     // one update, counted in CLK cycles at the falling edge
     task automatic expect_update(input logic [7:0] code, input logic wake,
@@ -43,29 +57,53 @@ module tb_robrail_seq;
             while (pd_n !== 1'b1 && n < 200) begin @(negedge clk); n++; end
             check(pd_n === 1'b1, "wake: PD never released");
             n = 0;
+            check(rst_n === 1'b0 && hold_n === 1'b0, "wake: RST or HOLD low at PD's fall");
             while (trk !== 1'b1 && n < 60) begin
                 @(negedge clk); n++;
-                if (n <= 2) check(rst_n === 1'b0, "wake: reset shorter than two cycles");
+                if (n <= WAKE_RESET - 1)
+                    check(rst_n === 1'b0, "wake: reset shorter than its cycles");
+                if (n == WAKE_RESET) check(rst_n === 1'b1, "wake: reset longer than its cycles");
+                if (n == WAKE_RESET) check(b === 8'd0, "wake: no idle cycle after the reset");
+                if (n == WAKE_RESET + 1)
+                    check(b === code, "wake: code not applied after the idle cycle");
+                if (n <= WAKE_RESET + 1)
+                    check(hold_n === 1'b0, $sformatf("wake: HOLD low %0d cycles after PD's fall", n));
+                if (n >= WAKE_RESET + 2 && hold_n !== 1'b1) fail("wake: HOLD high after the code's cycle");
                 if (b !== 8'd0 && b !== code) fail("wake: wrong code on the array");
                 if (b !== 8'd0 && rst_n !== 1'b1) fail("wake: code applied during reset");
             end
             check(n == 25, $sformatf("wake: TRK %0d cycles after PD fall, expected 25", n));
             check(b === code, $sformatf("wake: code %0d, expected %0d", b, code));
         end else begin
-            do begin @(negedge clk); n++; end while (rst_n !== 1'b0 && n < 200);
+            hold_before = 0;
+            b_park = last_code;
+            do begin
+                @(negedge clk); n++;
+                if (hold_n !== 1'b0) hold_before = 0;
+                else if (rst_n !== 1'b0) begin hold_before++; b_park = b; end
+            end while (rst_n !== 1'b0 && n < 200);
+            check(b_park === last_code, "update: plates moved before the reset");
             check(rst_n === 1'b0, "update: no reset");
+            check(hold_before == 1, $sformatf("update: HOLD rose %0d cycles before RST, expected 1",
+                  hold_before));
             n = 0;
             while (rst_n === 1'b0) begin
                 @(negedge clk); n++;
                 if (b !== 8'd0) fail("update: code during reset");
                 if (trk !== 1'b0) fail("update: TRK during reset");
             end
-            check(n == 2, $sformatf("update: reset %0d cycles, expected 2", n));
+            check(n == RESET_CYCLES,
+                  $sformatf("update: reset %0d cycles, expected %0d", n, RESET_CYCLES));
             check(b === 8'd0, "update: no idle cycle after reset");
+            check(hold_n === 1'b0, "update: HOLD low in the idle cycle");
             @(negedge clk);
             check(b === code, $sformatf("update: code %0d, expected %0d", b, code));
+            check(hold_n === 1'b0, "update: HOLD low with the code's first cycle");
             n = 0;
-            while (trk !== 1'b1 && n < 40) begin @(negedge clk); n++; end
+            while (trk !== 1'b1 && n < 40) begin
+                @(negedge clk); n++;
+                if (n == 1) check(hold_n === 1'b1, "update: HOLD still high one cycle after the code");
+            end
             check(n == 10, $sformatf("update: TRK %0d cycles after the code, expected 10", n));
         end
         check(fn === exp_fn && fp === exp_fp, $sformatf("force FN=%b FP=%b, expected %b %b",
@@ -74,6 +112,8 @@ module tb_robrail_seq;
         while (trk === 1'b1 && n < 40) begin @(negedge clk); n++; end
         check(n == 10, $sformatf("TRK high %0d cycles, expected 10", n));
         check(b === code, "code lost after TRK");
+        check(hold_n === 1'b1, "HOLD high after TRK");
+        last_code = code;
     endtask
 
     task automatic pulse_load(input logic [7:0] code);
@@ -90,7 +130,7 @@ module tb_robrail_seq;
         // reset: known outputs, sleep state
         #1 rstn = 0;
         #2;
-        check(pd_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 && b === 8'd0,
+        check(pd_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 && b === 8'd0 && hold_n === 1'b0,
               "reset state is not power-down");
         #97 rstn = 1;
         expect_update(8'd0, 1'b1, 1'b0, 1'b0);
@@ -127,7 +167,7 @@ module tb_robrail_seq;
                 width = width_index == 0 ? 5 : width_index == 1 ? 12 : 30;
                 @(posedge clk); #(phase);
                 en = 0; #(width);
-                check(pd_n === 1'b0 && rst_n === 1'b0 && b === 8'd0,
+                check(pd_n === 1'b0 && rst_n === 1'b0 && b === 8'd0 && hold_n === 1'b0,
                       $sformatf("EN pulse %0d ns at phase %0d: no power-down", width, phase));
                 en = 1;
                 expect_update(8'd99, 1'b1, 1'b0, 1'b0);
@@ -169,6 +209,47 @@ module tb_robrail_seq;
         tsel = 2'b10; pulse_load(8'd60);
         expect_update(8'd60, 1'b0, 1'b0, 1'b0);
         tsel = 2'b00;
+
+        // a new request during HOLD restarts the update with HOLD kept high
+        // (the request is seen three cycles after LOAD; HOLD lasts six)
+        for (int delay = 0; delay < 3; delay++) begin
+            int n;
+            logic seen;
+            pulse_load(8'd40);
+            n = 0;
+            while (hold_n !== 1'b0 && n < 20) begin @(negedge clk); n++; end
+            repeat (delay) @(negedge clk);
+            pulse_load(8'd41);
+            n = 0;
+            seen = 0;
+            while (!seen && n < 40) begin
+                @(negedge clk); n++;
+                if (hold_n !== 1'b0) fail($sformatf("restart after %0d cycles: HOLD fell between updates", delay));
+                if (b === 8'd41 && rst_n === 1'b1) seen = 1;
+            end
+            check(seen, $sformatf("restart after %0d cycles: code 41 never applied", delay));
+            @(negedge clk);
+            check(hold_n === 1'b1, $sformatf("restart after %0d cycles: HOLD not released a cycle after the code", delay));
+            n = 0;
+            while (trk !== 1'b1 && n < 40) begin @(negedge clk); n++; end
+            check(n == 9, $sformatf("restart after %0d cycles: TRK %0d cycles after HOLD fell, expected 9", delay, n));
+            while (trk === 1'b1) @(negedge clk);
+            check(b === 8'd41, "restart: newest code lost");
+            last_code = 8'd41;
+            #200;
+        end
+        // a request after HOLD has fallen starts a new update, parked again
+        for (int delay = 3; delay < 8; delay++) begin
+            int n;
+            pulse_load(8'd40);
+            n = 0;
+            while (hold_n !== 1'b0 && n < 20) begin @(negedge clk); n++; end
+            repeat (delay) @(negedge clk);
+            last_code = 8'd40;
+            pulse_load(8'd41);
+            expect_update(8'd41, 1'b0, 1'b0, 1'b0);
+            #200;
+        end
 
         // RSTN in mid-update returns to power-down at once
         pulse_load(8'd80); #60 rstn = 0; #1;

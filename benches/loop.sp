@@ -1,5 +1,4 @@
-*------------------------------------------------------------------------------
-* loop.sp  follower loop gain and phase margin
+* robrail loop: follower loop gain and phase margin
 *------------------------------------------------------------------------------
 * Each follower drives its own 5 pF with its output stage enabled, both biased
 * from the bias cell on the same VBN and VBP as in the macro. The loop is

@@ -1,5 +1,4 @@
-*------------------------------------------------------------------------------
-* offset.sp  offset difference between the two followers
+* robrail offset: offset difference between the two followers
 *------------------------------------------------------------------------------
 * Both followers run in unity gain on one input, each with its output stage
 * enabled and its own 5 pF, both biased from the bias cell on the same VBN

@@ -1,6 +1,4 @@
-*------------------------------------------------------------------------------
-* startup.sp  bias start-up from power-down and on a supply ramp, against a
-* forced start
+* robrail startup: bias start-up from power-down and on a supply ramp, against a forced start
 *------------------------------------------------------------------------------
 * Two bias instances with the same supplies and loads: xbias is tested,
 * xbiasf is the reference.  Each drives 20 unit nmos gates on VBN and 20 unit

@@ -3,7 +3,7 @@
 * DC: each follower in unity gain with its output stage on, input swept from
 * VSS to VDD in 5 mV steps; a follower tracks where OUT - IN stays within
 * 0.5 LSB of its value at VDD/2.  Transient: schmitt and select on a slow
-* triangle (0.35 to 0.65 of VDD and back, 50 us each way) driven through
+* triangle (0.35 to 0.65 of VDD and back, 10 us each way) driven through
 * 1 kOhm with TRK high 900 ns of every 1 us, after PD has started the latch on
 * ampp; VH and VL are OUT where the
 * selection changes.  The post script gives the margins of VL above ampn's
@@ -30,7 +30,11 @@ Cn outn 0 5p
 Cp outp 0 5p
 
 * trigger and latch on a slow triangle
-Vtri tri_s 0 pwl(0 {0.35*vdd} 2u {0.35*vdd} 52u {0.65*vdd} 102u {0.35*vdd})
+* 10 us each way (90 mV/us at 3.0 V): the trigger's 30 ns decision moves each
+* measured threshold outward by under 6 mV, which lowers both margins.  A 50 us
+* ramp left OUT on the threshold through a whole TRK pulse, and the run stopped
+* ('timestep too small') at four of the crossing corners.
+Vtri tri_s 0 pwl(0 {0.35*vdd} 2u {0.35*vdd} 12u {0.65*vdd} 22u {0.35*vdd})
 Rtri tri_s out 1k
 Ctri out 0 1p
 Vtrk trk_s 0 pulse(0 {vdd} 1u 200p 200p 900n 1u)
@@ -46,7 +50,7 @@ Cenp enp 0 50f
 
 .option method=gear reltol=1e-4
 .dc Vin 0 {vdd} 5m
-.tran 10n 102u
+.tran 10n 22u
 
 .control
 set num_threads=1

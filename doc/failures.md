@@ -7,7 +7,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 1. **LOAD counted twice, CLK ran at double rate under d_cosim.** The adc_bridge had a band between `in_low` and `in_high`, where it passes X. Verilog counts 0 to X and X to 1 as two rising edges, so the LOAD toggle flipped back and the synchronisers moved twice a cycle. Fix: one threshold (`in_low = in_high = vddl/2`) in every bridge.
 2. **Sequencer state unknown after reset in the decks.** RSTN was low from time 0, so the asynchronous-reset flops of the LOAD and TCK domains saw no falling edge and stayed X. Fix: every tester starts RSTN high and pulses it low (20 to 100 ns), as a real reset does.
 3. **Whole-macro transients too slow.** A pulse clock with 100 ps edges made about 35 solver points an edge (the step restarts small at every breakpoint), about 4,000 points a microsecond and 35 s of CPU a microsecond at tt. Fix: CLK is a 50 MHz sine through 50 Ohm with no capacitor (no breakpoints, the bridge makes the edge), a 5 ns step limit and KLU: about 800 points a microsecond.
-4. **CLK inside d_cosim stopped the run.** A clock made in the Icarus wrapper, and a clock from an XSPICE d_osc, both ended in "timestep too small" at the first sequencer output event, with "time reversal in Icarus Shim VPI" messages: the analog solver rejects a step after Icarus has advanced. Fix: none in the tool; CLK stays an analog input to the bridge (entry 3).
+4. **CLK inside d_cosim stopped the run.** A clock made in the Icarus wrapper, and a clock from an XSPICE d_osc or d_source feeding d_cosim, all ended in "timestep too small" at the first sequencer output event, with "time reversal in Icarus Shim VPI" messages: the analog solver rejects a step after Icarus has advanced. Fix: none in the tool; CLK stays an analog sine into the input bridge (entry 3).
 5. **Testbench counted three reset cycles.** The update started before the check began to count. Fix: the check waits for a falling clock edge before it looks for the reset.
 
 ## Bias
@@ -20,8 +20,8 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Array
 
-11. **C_u = 150 fF could not hold the gain.** With about 25 fF on T the termination for exact weights (C_term = C_u - 16 C_pT - C_pX) came out negative. Fix: C_u = 500 fF, C_term = 96 fF.
-12. **Reset too slow from a full-scale start.** A 4u/1u switch (8.5 ns) left -11 mV on T after 40 ns. Fix: 6u/1u (5.7 ns at ff_hot).
+11. **C_u = 150 fF could not hold the gain.** With about 25 fF on T the termination for exact weights (C_term = C_u - 16 C_pT - C_pX) came out negative. Fix: C_u = 500 fF, C_term = 96 fF; this estimate of C_pT was itself six times too small (entry 31).
+12. **Reset too slow from a full-scale start.** A 4u/1u switch (8.5 ns) left -11 mV on T after 40 ns. Fix: 6u/1u (5.7 ns at ff_hot); with C_u = 2 pF the switch is 10u/1u over a three-cycle reset (entry 33).
 13. **Array deck stopped with "timestep too small".** PWL times written with five significant digits collapsed the 200 ps edges to zero length after 10 us. Fix: times with eight digits.
 
 ## Followers
@@ -46,6 +46,19 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 25. **Sweeps and handover stopped with "timestep too small" at the default reltol.** ngspice stopped sweep_up at 163 us, sweep_down at 81 us and handover at tt at 69 us (at node vdd). Adding 1 nF of board decoupling on the supplies and `itl4 = 50` moved the handover stop to 36 us instead of removing it. Fix: reltol = 1e-4 again, which ran every other bench through; the sweeps then need about 100 min of CPU each and are listed as not measured.
 26. **The sweeps did not finish in 60 minutes** of a sign-off run that ran eight benches at once: one ngspice process of the whole macro takes 16 to 24 s of CPU a simulated microsecond, 70 to 105 minutes for 256 codes. Fix: each sweep runs as five parts of about 52 codes, one single-threaded ngspice process each, started together by the sweep bench (`benches/sweep.py`); neighbouring parts share one code, which is converted twice as a check, and the part ends lie outside the handover band.
 27. **The power-up run lost the sequencer after `reset`.** A second transient in the same deck found d_cosim with no co-simulator ports ("mismatched XSPICE/co-simulator input counts: 17/0"), so the sequencer never woke. Fix: one deck for each latch start state (powerup, powerup_b).
-28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt (schematic, by hand from a signoff sim folder); but in signoff sim at tt (schematic) handover and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: none; trtol stays at 1 as XSPICE sets it.
+28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt (schematic, by hand from a signoff sim folder); but in signoff sim at tt (schematic) handover and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: `set xtrtol=2` only, which kept every figure within 0.54% on the step bench and ran every bench through; with `.option convstep=100 convabsstep=100` (the CLK bridge's input limiting off) it cut the CPU an update by 27%.
 29. **A larger step limit missed CLK edges.** With tmax 20 or 50 ns in place of 5 ns the 50 MHz sine clock was sampled too coarsely for the input bridge, so the sequencer lost cycles and the codes came out wrong. Fix: tmax stays at 5 ns; a PULSE clock was slower (more points at its corners).
-30. **A clock inside the digital domain stopped the run.** A d_source or d_osc clock feeding d_cosim directly gave "time reversal ... in Icarus Shim VPI" when the analog solver rejected a step after the co-simulator had moved on. Fix: CLK stays an analog sine through the input bridge.
+
+## Second cut: gain, history, HOLD and benches that can fail
+
+30. **The bias start-up figure could not fail.** It divided the current at one time by the same current a little later, so a bias with its start-up branch removed (13 fA a unit at ss_cold) printed 1.40. Fix: the start-up bench runs a second bias cell forced into its operating point at the same corner and prints the ratio farthest from 1 of the two currents; the 90% time is taken from the vectors instead of a meas that may find nothing. A planted fault that removes the start-up branch now gives a ratio near 0 at every corner.
+31. **The gain error was six times its estimate.** The termination was sized for an estimated 24.5 fF on T, but the followers' inputs took about 160 fF (550 fC over the range), mostly from the follower that is not driving, so code 128 landed 2.2 to 3.2 LSB and code 255 5.1 to 6.5 LSB low. Fix: input pairs cut to one third of their area (the offset budget and no more), C_u = 2 pF with drivers four times wider, and C_term = C_u - 16 C_pT - C_pX with C_pT from the charge bench's straight line (80.6 fF for the followers).
+32. **The charge bench's capacitance was typed into the post script.** A change of the drive capacitor would have gone unnoticed. Fix: the deck writes the drive capacitance into its data file and the post script reads it from there.
+33. **Reset injection moved every code.** The 20u/1u top-plate reset switch left -3.2 to -5.7 mV on T at release (0.27 to 0.41 LSB); a half-size dummy on the inverted reset cancels it but adds about 50 fF on T, non-linear near VDD. Fix: a 10u/1u switch with ng = 2 (half the channel charge) and a three-cycle reset (60 ns, five time constants on 32 pF at ff_hot).
+34. **A code remembered the previous one, and OUT dipped 1.0 to 1.9 V in every update.** T was released at 0 V while OUT had dipped only part way, so the input pairs' charge at release followed the old code (code 200 after 0, 199 and 255 spread over 0.27 LSB). Parking the output stages alone made the spread worse (0.73 LSB), because the first stage was slammed while parked. Fix: the sequencer output HOLD; both stages parked one cycle before the plates move, the feedback inputs switched from OUT to VSS, the tails carrying current only during the reset, and the feedback inputs precharged from a 2 pF copy of OUT before they reconnect.
+35. **The tails were steered during the reset.** The first decode of STEER did not leave the tails on while RST was high, so the pairs did not see T and the feedback inputs at the same reset level. Fix: STEER = HOLD and not RST, decoded in fbhold from the shifted RST with two gate delays, so each switch waits for the other to open.
+36. **The wake figure compared OUT with itself.** It took OUT 2 us after the wake as the target, so a wake that settled on a wrong level passed, and the 2 us sleep before it ended short of the power-down operating point. Fix: the wake starts from the power-down operating point, sleeps 2 us between wakes, and is timed against code/256 of VDD.
+37. **The loop bench skipped a point with no crossing and used ideal bias.** A meas that found no unity-gain crossing left the margin undefined and the point was skipped (a dead point printed 61.98 deg); ideal 2 uA sources hid ampn's 55.2 deg at ff_hot with the bias cell's 3.16 uA. Fix: the loop and offset benches take their bias from the bias cell, the loop covers code 1, VL, mid-scale, VH and code 255 for each follower, and a missing crossing ends the run with an error.
+38. **Resistor warnings for 'voltage greater than vmax' in block benches.** The kit's resistor model warned in the first Newton iteration of the operating point, when node voltages diverge before they converge. Fix in the block benches: `.option noopiter`, which starts from gmin stepping; the warnings went. Without rshunt the whole-macro operating point still fails with noopiter alone.
+39. **ampp's loop gain at code 1 is 15.6 dB at ff_hot** against the 40 dB block budget: with OUT within 13 mV of VSS the rail-side output device is in triode and the class-AB floor current (about 30 uA there) sets a low output resistance. Doubling the rail-side devices (ampn's PMOS 288 um, ampp's NMOS 208 um) brought codes 0 to 8 within their rows; the gain needs a change of the first stage and is listed as a missed block budget.
+40. **The window bench stopped at the trigger's decision at three crossing corners.** Its 50 us triangle held OUT on VH through a whole TRK pulse, and ngspice stopped with 'timestep too small' (named node vdd) at fs_cold, ss_cold_3v6 and ff_hot_slowpass; 1 nF on VDD, a 2 or 50 ns step limit, trapezoidal integration and gear of order 2 stopped at the same point at fs_cold, and 1 nF on VDD made the locked ss_cold stop too. The cause in the circuit or the models is not isolated. Fix in the bench: the triangle takes 10 us each way, so OUT passes the threshold within one TRK pulse; the thresholds move outward by under 6 mV, which lowers both margins.

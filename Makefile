@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout check-layout stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
 
 all: rtl netlist
 
@@ -37,6 +37,21 @@ netlist/robrail.spice: xschem/robrail.sch $(SYMBOLS) xschem/xschemrc
 # one run of the generator writes the schematic and every symbol
 xschem/robrail.sch $(SYMBOLS) &: xschem/make_top.py $(wildcard cells/*.spice)
 	$(PYTHON) xschem/make_top.py
+
+# the drawn array core, with the kit's PCells (KLayout's Python); never committed
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py layout/array_placement.txt cells/array.spice
+	$(KLAYOUT_PYTHON) layout/array.py $@
+
+# the plan's two layout rules (LU.b, wide-line spacing) on the drawn core
+check-layout: build/layout/array.gds
+	$(PYTHON) layout/rules.py $<
+
+# a picture of the drawn core for the documentation
+doc/array_layout.png: build/layout/array.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 stimulus:
 	$(PYTHON) benches/stim.py

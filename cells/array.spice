@@ -27,21 +27,33 @@
 *     under 0.1 LSB at code 255 with 2 pF
 * so C_u = 2 pF, C_total on T about 16 C_u = 32 pF.
 *
-* Parasitic estimate at T (C_pT), schematic:
-*   followers' inputs, straight-line part      80.6 fF  (charge bench, mean of
-*                                                        78.7 tt, 79.5 ss_cold,
-*                                                        83.6 ff_hot)
-*   reset switch drain, 10u/1u ng=2             4.5 fF  (5 fF at 0 V, 3.5 fF at 3.3 V)
-*   wiring, Metal3 to the followers            10   fF  (WT below)
-*   total                                      95.1 fF
-* Parasitic estimate at X (C_pX), schematic:
-*   reset switch drain                          4.5 fF
-*   wiring and C_a bottom plate to substrate    8   fF  (WX below)
-*   total                                      12.5 fF
-* C_term = 2000 - 16 x 95.1 - 12.5  =  466 fF  (17.57u x 17.57u)
-* C_a    = (30000 + 466 + 12.5)/15  = 2032 fF  (36.75u x 36.75u)
-* C_term keeps room for 29 fF more on T before it reaches zero.
+* Parasitics from the drawn array (layout/array.py), extracted by
+* "signoff extract signoff/array.toml array" with the sizes below:
+*   each unit's own top-to-bottom-plate fringe  10.1 fF on T, 10.3 fF on X
+*     (part of the unit: C_u = 2010.1 fF on T, 2010.3 fF on X)
+*   C_pT = followers' inputs, straight-line part  80.6 fF  (charge bench, mean of
+*                                                          78.7 tt, 79.5 ss_cold,
+*                                                          83.6 ff_hot)
+*        + reset switch drain, 10u/1u ng=2         4.5 fF  (5 fF at 0 V, 3.5 fF at 3.3 V)
+*        + T wiring                               46.9 fF  (to VSS 45.1, most of it the top
+*                                                          plates' fringe to the substrate
+*                                                          past their bottom plates; RST 1.2,
+*                                                          VDD 0.5, VREF 0.2)
+*        = 132.0 fF
+*   C_pX = reset switch drain                      4.5 fF
+*        + X wiring                               66.7 fF  (to VSS 64.1 with C_a's bottom
+*                                                          plate, RST 1.2, P7 0.8, VDD 0.5,
+*                                                          VREF 0.2)
+*        = 71.2 fF
+*   T to X                                         9.4 fF  (in parallel with C_a)
+* C_term = 2010.1 - 16 x 132.0 - 71.2 = -174 fF: it cannot be built.  The
+*   smallest cap_cmim stands in (2 fF); the 176 fF too many at X give T
+*   176/16 = 11 fF more than the 32 pF that code/256 needs, 0.09 LSB low at
+*   code 255, which the C_a and C_term tolerance of 0.05 LSB does not cover.
+* C_a = (15 x 2010.3 + 2 + 71.2)/15 = 2015.2 fF between T and X, of which
+*   9.4 fF is wiring: 2005.8 fF drawn (36.52u x 36.52u, 2006.4 fF).
 *
+
 * Reset injection: the switch's channel charge goes onto T at release, the
 * same at every code. A 20u/1u switch put -3.2 to -5.7 mV there (0.27 to
 * 0.41 LSB); a half-size dummy on RSTB cancels it but adds about 50 fF on T,
@@ -86,20 +98,14 @@ xc2d X P2 cap_cmim w=36.46u l=36.46u          $ one C_u
 xc1a X P1 cap_cmim w=36.46u l=36.46u          $ one C_u
 xc1b X P1 cap_cmim w=36.46u l=36.46u          $ one C_u
 xc0a X P0 cap_cmim w=36.46u l=36.46u          $ one C_u
-xcterm X VSS cap_cmim w=17.57u l=17.57u                        $ C_term = 466 fF, absorbs 16 C_pT + C_pX
+xcterm X VSS cap_cmim w=1.15u l=1.15u                          $ C_term = 2 fF, the smallest MIM (MIM.f): 16 C_pT + C_pX exceed C_u
 
 *------------------------------------------------------------------------------
 * attenuation capacitor
 *------------------------------------------------------------------------------
 * Bottom plate on X, so its substrate parasitic lands in C_pX, which C_a
 * and C_term already absorb, and T stays clean.
-xca T X cap_cmim w=36.75u l=36.75u                           $ C_a = 2032 fF
-
-*------------------------------------------------------------------------------
-* wiring estimates, schematic only
-*------------------------------------------------------------------------------
-xwt T VSS cparasitic c=10f                                   $ Metal3 T route
-xwx X VSS cparasitic c=8f                                    $ X route, C_a bottom plate
+xca T X cap_cmim w=36.52u l=36.52u                           $ C_a = 2006 fF drawn, 2015 fF with the T-X wiring
 
 *------------------------------------------------------------------------------
 * top-plate reset

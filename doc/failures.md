@@ -49,3 +49,10 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt (schematic, by hand from a signoff sim folder); but in signoff sim at tt (schematic) handover and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: none; trtol stays at 1 as XSPICE sets it.
 29. **A larger step limit missed CLK edges.** With tmax 20 or 50 ns in place of 5 ns the 50 MHz sine clock was sampled too coarsely for the input bridge, so the sequencer lost cycles and the codes came out wrong. Fix: tmax stays at 5 ns; a PULSE clock was slower (more points at its corners).
 30. **A clock inside the digital domain stopped the run.** A d_source or d_osc clock feeding d_cosim directly gave "time reversal ... in Icarus Shim VPI" when the analog solver rejected a step after the co-simulator had moved on. Fix: CLK stays an analog sine through the input bridge.
+
+## Array layout
+
+31. **A VSS mesh between the plates loaded T with 125 fF.** A Metal5 strip on VSS in every channel, as a shield under the top-plate bridges, took the top plates' fringe: 125 fF from T and 145 fF from X to VSS in the first extraction (signoff extract of signoff/array.toml), against the 10 fF estimate. Fix: no VSS metal beside a top plate; the bit lines run only under the plates, which shield them, and the bridges cross empty channels; a Metal5 ring on VSS holds the outer dummies and a Metal4 track under the row the inner ones (74 fF).
+32. **Top-plate fringe to the substrate.** Magic puts 4.7 fF of each top plate's edge on the substrate when the bottom plate ends 0.6 um past the MIM, and still 2.9 fF with 15 um of Metal5 round it (one unit, Magic by hand). Fix: 2.65 um more Metal5 round each bottom plate on T or X (0.7 um between neighbours) and the T and X drops joined to the first row of units: T wiring 46.9 fF, 45.1 fF of it to VSS.
+33. **C_term came out negative.** With C_pT = 80.6 + 4.5 + 46.9 = 132.0 fF and C_pX = 71.2 fF, C_term = C_u - 16 C_pT - C_pX = -174 fF. Fix: none inside the array; the smallest cap_cmim (2 fF) stands in, which leaves T 11 fF over the 32 pF that code/256 needs, 0.09 LSB low at code 255. A larger C_u or less input charge on T brings it back; the C_u sizing assumed C_pT up to 110 fF.
+34. **The reset switches' straps landed on their gates.** The driver straps took the finger pitch of l = 0.45 um (0.83 um); the reset switches have l = 1 um, and LVS found 20 NMOS for 18. Fix: the pitch is l + 0.38 um, with l read from the schematic.

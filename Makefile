@@ -39,7 +39,7 @@ xschem/robrail.sch $(SYMBOLS) &: xschem/make_top.py $(wildcard cells/*.spice)
 	$(PYTHON) xschem/make_top.py
 
 # the drawn array core, with the kit's PCells (KLayout's Python); never committed
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 layout: build/layout/array.gds
 
 build/layout/array.gds: layout/array.py layout/array_placement.txt cells/array.spice

@@ -119,7 +119,9 @@ def check(path):
     lines, total = [], 0
     count, worst, where = latchup(r)
     total += count
-    if count:
+    if count and math.isinf(worst):
+        lines.append(f"LU.b: {count} N+ area(s) and no substrate tie at all, first at ({where[0]:.3f}, {where[1]:.3f})")
+    elif count:
         lines.append(f"LU.b: {count} N+ area(s) beyond {LU_B:g} um of a substrate tie; farthest point "
                      f"{worst:.2f} um from one at ({where[0]:.3f}, {where[1]:.3f})")
     else:

@@ -203,8 +203,9 @@ def draw_array(d, devices, rows):
             n = slots.get((r + dr, c + dc))
             if not n or n["top"] != s["top"] or (dr and "C" in (s["kind"], n["kind"])):
                 continue
-            if dc:
-                x0, x1 = s["cx"] + s["w"] / 2 - 0.5, n["cx"] - n["w"] / 2 + 0.5
+            if dc:                           # across C_term, so that the bridges meet over it (TM1.a, TM1.b)
+                x0 = s["cx"] - 1.0 if s["kind"] == "C" else s["cx"] + s["w"] / 2 - 0.5
+                x1 = n["cx"] + 1.0 if n["kind"] == "C" else n["cx"] - n["w"] / 2 + 0.5
                 d.box("TopMetal1", x0, s["cy"] - BRIDGE / 2, x1, s["cy"] + BRIDGE / 2)
             else:
                 y0, y1 = s["cy"] + s["w"] / 2 - 0.5, n["cy"] - n["w"] / 2 + 0.5

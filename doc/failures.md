@@ -57,4 +57,4 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 33. **C_term came out negative.** With C_pT = 80.6 + 4.5 + 46.9 = 132.0 fF and C_pX = 71.2 fF, C_term = C_u - 16 C_pT - C_pX = -174 fF. Fix: none inside the array; the smallest cap_cmim (2 fF) stands in, which leaves T 11 fF over the 32 pF that code/256 needs, 0.09 LSB low at code 255. A larger C_u or less input charge on T brings it back; the C_u sizing assumed C_pT up to 110 fF.
 34. **The reset switches' straps landed on their gates.** The driver straps took the finger pitch of l = 0.45 um (0.83 um); the reset switches have l = 1 um, and LVS found 20 NMOS for 18. Fix: the pitch is l + 0.38 um, with l read from the schematic.
 35. **The macro's benches still simulated the schematic array.** With the layout key on the array's [[cell]] in signoff/robrail.toml, carry at tt gave the same figure and the same cells as with --schematic (-0.0588 LSB both): that configuration also lists the top level robrail as a [[cell]], and a listed parent hides its children's layouts. Fix: none in the array's block; a copy of the configuration without the robrail [[cell]] simulates the extracted array (carry at tt: -0.0395 LSB, 1894 s of CPU against 1412 s for the schematic).
-36. **Carry at ff_hot stopped on the extracted array.** With the extracted array (configuration without the robrail [[cell]]), carry at ff_hot ended in "timestep too small ... vvddl#branch" at 13.87 us; the schematic array runs through (-0.0625 LSB, 1386 s of CPU). Fix: none yet; the extracted array has 120 single-finger devices and 150 small coupling capacitors in place of 36 devices.
+36. **Carry at ff_hot stopped on the extracted array.** With the extracted array (configuration without the robrail [[cell]]), carry at ff_hot ended in "timestep too small ... vvddl#branch" at 13.87 us; the schematic array runs through (-0.0625 LSB, 1386 s of CPU). Fix: none yet; the extracted array has 228 single-finger transistors and 155 coupling capacitors in place of 34 transistors.

@@ -62,3 +62,12 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 38. **Resistor warnings for 'voltage greater than vmax' in block benches.** The kit's resistor model warned in the first Newton iteration of the operating point, when node voltages diverge before they converge. Fix in the block benches: `.option noopiter`, which starts from gmin stepping; the warnings went. Without rshunt the whole-macro operating point still fails with noopiter alone.
 39. **ampp's loop gain at code 1 is 15.6 dB at ff_hot** against the 40 dB block budget: with OUT within 13 mV of VSS the rail-side output device is in triode and the class-AB floor current (about 30 uA there) sets a low output resistance. Doubling the rail-side devices (ampn's PMOS 288 um, ampp's NMOS 208 um) brought codes 0 to 8 within their rows; the gain needs a change of the first stage and is listed as a missed block budget.
 40. **The window bench stopped at the trigger's decision at three crossing corners.** Its 50 us triangle held OUT on VH through a whole TRK pulse, and ngspice stopped with 'timestep too small' (named node vdd) at fs_cold, ss_cold_3v6 and ff_hot_slowpass; 1 nF on VDD, a 2 or 50 ns step limit, trapezoidal integration and gear of order 2 stopped at the same point at fs_cold, and 1 nF on VDD made the locked ss_cold stop too. The cause in the circuit or the models is not isolated. Fix in the bench: the triangle takes 10 us each way, so OUT passes the threshold within one TRK pulse; the thresholds move outward by under 6 mV, which lowers both margins.
+
+## Array layout
+
+41. **A VSS mesh between the plates loaded T with 125 fF.** A Metal5 strip on VSS in every channel, as a shield under the top-plate bridges, took the top plates' fringe: 125 fF from T and 145 fF from X to VSS in the first extraction (signoff extract of signoff/array.toml), against the 10 fF estimate. Fix: no VSS metal beside a top plate; the bit lines run only under the plates, which shield them, and the bridges cross empty channels; a Metal5 ring on VSS holds the outer dummies and a Metal4 track under the row the inner ones (74 fF).
+42. **Top-plate fringe to the substrate.** Magic puts 4.7 fF of each top plate's edge on the substrate when the bottom plate ends 0.6 um past the MIM, and still 2.9 fF with 15 um of Metal5 round it (one unit, Magic by hand). Fix: 2.65 um more Metal5 round each bottom plate on T or X (0.7 um between neighbours) and the T and X drops joined to the first row of units: T wiring 46.9 fF, 45.1 fF of it to VSS.
+43. **C_term came out negative.** With C_pT = 80.6 + 4.5 + 46.9 = 132.0 fF and C_pX = 71.2 fF, C_term = C_u - 16 C_pT - C_pX = -174 fF. Fix: none inside the array; the smallest cap_cmim (2 fF) stands in, which leaves T 11 fF over the 32 pF that code/256 needs, 0.09 LSB low at code 255. A larger C_u or less input charge on T brings it back; the C_u sizing assumed C_pT up to 110 fF.
+44. **The reset switches' straps landed on their gates.** The driver straps took the finger pitch of l = 0.45 um (0.83 um); the reset switches have l = 1 um, and LVS found 20 NMOS for 18. Fix: the pitch is l + 0.38 um, with l read from the schematic.
+45. **The macro's benches still simulated the schematic array.** With the layout key on the array's [[cell]] in signoff/robrail.toml, carry at tt gave the same figure and the same cells as with --schematic (-0.0588 LSB both): that configuration also lists the top level robrail as a [[cell]], and a listed parent hides its children's layouts. Fix: none in the array's block; a copy of the configuration without the robrail [[cell]] simulates the extracted array (carry at tt: -0.0395 LSB, 1894 s of CPU against 1412 s for the schematic).
+46. **Carry at ff_hot stopped on the extracted array.** With the extracted array (configuration without the robrail [[cell]]), carry at ff_hot ended in "timestep too small ... vvddl#branch" at 13.87 us; the schematic array runs through (-0.0625 LSB, 1386 s of CPU). Fix: none yet; the extracted array has 228 single-finger transistors and 155 coupling capacitors in place of 34 transistors.

@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout check-layout stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
 
 all: rtl netlist
 
@@ -44,6 +44,14 @@ layout: build/layout/array.gds
 
 build/layout/array.gds: layout/array.py layout/array_placement.txt cells/array.spice
 	$(KLAYOUT_PYTHON) layout/array.py $@
+
+# the extracted array that the macro's benches simulate: Magic's netlist from
+# signoff's own extraction, with each transistor's parallel fingers merged
+extract: build/extracted/array_merged.spice
+
+build/extracted/array_merged.spice: build/layout/array.gds cells/array.spice layout/merge_fingers.py
+	signoff extract signoff/array.toml array
+	$(PYTHON) layout/merge_fingers.py build/extracted/array.spice $@
 
 # the plan's two layout rules (LU.b, wide-line spacing) on the drawn core
 check-layout: build/layout/array.gds
@@ -88,10 +96,10 @@ demo: all
 	$(PYTHON) tools/demo.py
 
 # one bench at one corner while designing: make sim BENCH=step CORNER=tt
-sim: all
+sim: all extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: all extract
 	signoff run $(CONFIG)
 
 clean:

@@ -1,8 +1,9 @@
 * robrail handover: DNL and monotonicity at the follower handover
 *------------------------------------------------------------------------------
-* Automatic handover: the counter steps from 130 up to 148, then from a LOAD
-* of 124 down to 106, at 1 us a code; both windows hold every corner's
-* handover code with 9 codes to spare.  Prints the handover code each way
+* Automatic handover: the counter steps from 131 up to 141, then from a LOAD
+* of 117 down to 107, at 1 us a code; each window holds the handover code at
+* tt (136 up, 112 down) with five codes each side (benches/stim.py,
+* HANDOVER_UP and HANDOVER_DOWN).  Prints the handover code each way
 * with its DNL, steps against the code, latch changes within one update (at
 * most one), and OUT's excursion beyond its old and new levels in each update.
 *------------------------------------------------------------------------------
@@ -19,7 +20,7 @@ set xtrtol=2
 set wr_vecnames
 set wr_singlescale
 save v(out) v(xdut.seln)
-tran 5n 39.1u
+tran 5n 23.1u
 wrdata handover.txt v(out) v(xdut.seln)
 .endc
 .end

@@ -109,6 +109,16 @@ class Tester:
 # converted twice, once from power-on and once from its neighbour.
 SWEEP_ENDS = [0, 52, 104, 156, 206, 255]
 
+# The sweeps step one code every 0.7 us.  An update's last edge is TRK's fall,
+# about TRK_FALL after TCK (3 synchroniser edges, PARK, 3 RESET, IDLE, APPLY,
+# 10 cycles to TRK and 10 with TRK high, at 20 ns); OUT is sampled SETTLE
+# before the next TCK, 130 ns after TRK's fall.  In the 1 us sweep and
+# handover runs OUT at that point was within 0.002 LSB of its level 300 ns
+# later, at every code and both handovers (Run time of the whole-macro
+# benches, Levers).
+SWEEP_PERIOD = 0.7 * US
+TRK_FALL = 0.56 * US
+
 
 def sweep_parts(direction):
     """Code ranges (first, last) of the parts in stepping order."""
@@ -116,11 +126,11 @@ def sweep_parts(direction):
     return list(zip(ends[:-1], ends[1:]))
 
 
-def stepped(tester, start, path, label=""):
-    """Test mode from path[0] through the path at 1 us a code, marks before each step.
+def stepped(tester, start, path, label="", period=1 * US):
+    """Test mode from path[0] through the path at one code a period, marks before each step.
 
     The counter is preset and LOADed to path[0] 1.2 us before start; OUT is
-    marked SETTLE before every step and before start + len(path) - 1 us.
+    marked SETTLE before every step and before start + (len(path) - 1) periods.
     """
     step = 1 if path[-1] > path[0] else -1
     tester.set(start - 1.2 * US, "TM", 0)
@@ -129,19 +139,20 @@ def stepped(tester, start, path, label=""):
     tester.set(start - 1.0 * US, "TDIR", 1 if step > 0 else 0)
     tester.set(start - 1.0 * US, "TM", 1)
     for k, code in enumerate(path):
-        tester.mark(start + k * US - SETTLE, code, label)
+        tester.mark(start + k * period - SETTLE, code, label)
         if k < len(path) - 1:
-            tester.pulse(start + k * US, "TCK")
+            tester.pulse(start + k * period, "TCK")
 
 
 def sweep(direction, part):
-    """Test mode steps codes first to last of one part at 1 us a code."""
+    """Test mode steps codes first to last of one part, one code a SWEEP_PERIOD."""
     first, last = sweep_parts(direction)[part - 1]
     step = 1 if direction == "up" else -1
     path = list(range(first, last + step, step))
     start = 1.5 * US
-    tester = Tester(f"sweep_{direction}_{part}", start + (len(path) - 1) * US + 50 * NS)
-    stepped(tester, start, path)
+    tester = Tester(f"sweep_{direction}_{part}",
+                    start + (len(path) - 1) * SWEEP_PERIOD + 50 * NS)
+    stepped(tester, start, path, period=SWEEP_PERIOD)
     return tester
 
 
@@ -170,10 +181,14 @@ def carry():
 
 
 # Handover windows: the thresholds are fractions of VDD, so the handover
-# codes are nearly the same at every corner (139 to 140 going up, 115 to 116
-# going down in the runs so far).  Each window reaches 9 codes past them.
-HANDOVER_UP = (130, 148)
-HANDOVER_DOWN = (124, 106)
+# codes are nearly the same at every corner (136 going up and 112 going down
+# at tt on this circuit; one code higher at ff_hot on the earlier one).  A
+# deck cannot know its corner, so one window serves all three: five codes
+# each side of the tt codes, enough for a code or two of corner shift and for
+# the updates after the change, where a hand-back would show.  A window that
+# misses the handover fails the bench (the selection changes 0 times).
+HANDOVER_UP = (131, 141)
+HANDOVER_DOWN = (117, 107)
 
 
 def handover():

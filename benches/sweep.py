@@ -5,9 +5,9 @@
 """python3 benches/sweep.py up|down
 
 A sign-off command bench (cell robrail).  The tester presets the step counter
-and steps it with TCK at 1 us a code, automatic handover, from code 0 up to 255
-(or 255 down to 0).  One ngspice process of the whole macro with its sequencer
-takes over an hour of CPU for 256 codes, so the sweep runs as parts of about 50
+and steps it with TCK at 0.7 us a code (SWEEP_PERIOD), automatic handover, from
+code 0 up to 255 (or 255 down to 0).  One ngspice process of the whole macro
+with its sequencer takes over an hour of CPU for 256 codes, so the sweep runs as parts of about 50
 codes (benches/stim.py, SWEEP_ENDS), one single-threaded ngspice process each,
 all at once.  Each part starts as a single sweep deck would: reset, preset and
 LOAD of its first code, test mode on.  Neighbouring parts share one code, so
@@ -35,7 +35,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from measure import MeasureError, report          # noqa: E402
-from stim import schedule, sweep_parts            # noqa: E402
+from stim import SWEEP_PERIOD, schedule, sweep_parts  # noqa: E402
 import figures                                    # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -58,7 +58,8 @@ def deck(direction, part, header, netlist):
     name = f"sweep_{direction}_{part}"
     stop = schedule(name).stop
     return "\n".join([
-        f"* robrail {name}: test mode steps codes {first} to {last} at 1 us a code",
+        f"* robrail {name}: test mode steps codes {first} to {last} "
+        f"at {SWEEP_PERIOD * 1e6:g} us a code",
         "*" + "-" * 78,
         "* Written by benches/sweep.py (part of the sweep bench); edit the script.",
         "*" + "-" * 78,

@@ -121,6 +121,18 @@ def test_handover_codes_and_dnl(tmp_path):
     assert result["max_latch_changes"] == 1
 
 
+def test_handover_windows_reach_past_the_measured_codes():
+    # handover at 136 going up and 112 going down at tt: four codes or more each side
+    import stim
+    up = range(stim.HANDOVER_UP[0], stim.HANDOVER_UP[1] + 1)
+    down = range(stim.HANDOVER_DOWN[1], stim.HANDOVER_DOWN[0] + 1)
+    assert all(code in up for code in range(136 - 4, 136 + 5))
+    assert all(code in down for code in range(112 - 4, 112 + 5))
+    marks = [m for m in schedule("handover").samples]
+    assert [m[1] for m in marks if m[2] == "up"] == list(up)
+    assert [m[1] for m in marks if m[2] == "down"] == list(down)[::-1]
+
+
 def test_handover_without_a_change_fails(tmp_path):
     write(tmp_path / "handover.txt", ["v(out)", "v(xdut.seln)"], handover_wave(200, 0))
     with pytest.raises(MeasureError):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import figures                                    # noqa: E402
 import sweep                                      # noqa: E402
 from measure import MeasureError                  # noqa: E402
+import stim                                       # noqa: E402
 from stim import schedule, sweep_parts            # noqa: E402
 
 VDD = 3.3
@@ -42,6 +43,22 @@ def test_deck_includes_its_part_and_runs_past_the_last_sample():
     assert "stim_sweep_down_2.spice" in text and ".include /h/cells.spice" in text
     stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
     assert stop > max(m[0] for m in schedule("sweep_down_2").samples)
+
+
+def test_sweep_samples_one_period_apart_after_trk_has_fallen():
+    for direction in ("up", "down"):
+        for part in range(1, len(sweep_parts(direction)) + 1):
+            tester = schedule(f"sweep_{direction}_{part}")
+            marks = np.array([m[0] for m in tester.samples])
+            assert np.allclose(np.diff(marks), stim.SWEEP_PERIOD)
+            history = tester.levels["TCK"]
+            rises = [t for (t, v), (_, before) in zip(history[1:], history[:-1])
+                     if v == 1 and before == 0]
+            steps = rises[1:]            # the first rise presets the counter
+            assert np.allclose(np.array(steps) - marks[:-1], stim.SETTLE)
+            # each sample lies at least 100 ns after the previous update's TRK fall
+            assert stim.SWEEP_PERIOD - stim.SETTLE >= stim.TRK_FALL + 100e-9
+            assert tester.stop > marks[-1]
 
 
 def test_error_lines_are_found(tmp_path):

@@ -28,5 +28,12 @@ Cload out 0 5p
 * points and figures).  rshunt (1 TOhm on every node) stays until the
 * power-down operating point converges without it (F8): every node has a DC
 * terminal, but without rshunt the solver fails on nodes between devices that
-* are all off in power-down.
-.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100 rshunt=1e12
+* are all off in power-down.  chgtol = 5e-14: the truncation-error test takes
+* reltol * max(|q|, chgtol) as a charge's tolerance, so reltol = 1e-4 with the
+* default chgtol of 1e-14 had cut that floor for small nodes to a tenth of
+* SPICE's default product (1e-3 * 1e-14).  5e-14 gives half of it back and
+* keeps reltol's tighter Newton test: a third fewer iterations, levels and
+* handover DNL within 0.02 LSB (Run time of the whole-macro benches, Levers).
+* chgtol = 1e-13 saved 42% but stopped one handover run with "timestep too
+* small" at the handover; 1e-12 stopped the step bench.
+.option method=gear reltol=1e-4 chgtol=5e-14 klu convstep=100 convabsstep=100 rshunt=1e12

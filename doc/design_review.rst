@@ -201,7 +201,9 @@ bench ran its five parts at once, so up to 16 ngspice processes shared the 8
 cores for about 40 minutes. The wall time of a run (from its deck's file
 times) is therefore up to twice its CPU time; the sweeps' CPU time is each
 part's own, printed by ``benches/sweep.py``. The benches not listed (loop,
-startup, offset, window, step) take a minute or less at a corner.
+startup, offset, window, step) take a minute or less at a corner. The CPU of
+every bench on a later circuit, the levers tried and the whole CI's estimate
+are in "Run time of the whole-macro benches".
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,467 @@
+=====================================
+Run time of the whole-macro benches
+=====================================
+
+Every figure here is from the schematic (every leaf at transistor level, the
+sequencer RTL under d_cosim), at tt unless a row names its corner.  The runs
+are in ``/work/runs/h6/runs``, one folder each, named in the tables.
+
+1 Method
+========
+
+CPU is user plus system time of ``/usr/bin/time -v`` around ``signoff sim
+signoff/robrail.toml BENCH --corner C --samples 0 -j 1`` (folders
+``base_*``, commit 491cc76), one bench at a time with at most two at once.
+The sweep part (``base_sweep_up_2``) is the deck that ``benches/sweep.py``
+writes for part 2 of ``sweep_up`` (codes 52 to 104), run by hand with
+ngspice alone.  The lever runs (``e*``) are the bench's deck run by hand with
+``rusage``, which also prints the solver's iterations.
+
+The machine was shared with other runs the whole time.  The same deck took
+106 s in one run and 124 s in a run with 1% more iterations (``e0_step``,
+``e19_step_tmax49``), so CPU seconds carry about 15% of load noise; solver
+iterations do not, and the levers are compared on them.
+
+An update is one LOAD, one TCK step in test mode or one wake from EN; the
+power-on reset and wake counts as one more, since it costs about as much.
+
+2 Before: commit 491cc76
+========================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Updates
+     - CPU (s)
+     - CPU an update (s)
+     - Run folder
+   * - step
+     - tt
+     - 4
+     - 115
+     - 28.6
+     - ``base_step``
+   * - step
+     - ss_cold
+     - 4
+     - 114
+     - 28.5
+     - ``base_step_ss``
+   * - step
+     - ff_hot
+     - 4
+     - 101
+     - 25.2
+     - ``base_step_ff``
+   * - wake
+     - tt
+     - 9
+     - 251
+     - 27.9
+     - ``base_wake``
+   * - top
+     - tt
+     - 10
+     - 275
+     - 27.5
+     - ``base_top``
+   * - bottom
+     - tt
+     - 10
+     - 242
+     - 24.2
+     - ``base_bottom``
+   * - major
+     - tt
+     - 17
+     - 455
+     - 26.8
+     - ``base_major``
+   * - supply
+     - tt
+     - 11
+     - 398
+     - 36.2
+     - ``base_supply``
+   * - carry
+     - tt
+     - 49
+     - 1440
+     - 29.4
+     - ``base_carry``
+   * - history
+     - tt
+     - 25
+     - 653
+     - 26.1
+     - ``base_history``
+   * - handover
+     - tt
+     - 39
+     - 1057
+     - 27.1
+     - ``base_handover``
+   * - droop
+     - ff_hot
+     - 5
+     - 247
+     - 49.4
+     - ``base_droop``
+   * - powerup
+     - tt
+     - 2
+     - 129
+     - 64.7
+     - ``base_powerup``
+   * - powerup_b
+     - tt
+     - 2
+     - 151
+     - 75.3
+     - ``base_powerup_b``
+   * - sweep_up part 2 (codes 52 to 104)
+     - tt
+     - 54
+     - 1372
+     - 25.4
+     - ``base_sweep_up_2``
+
+The step bench at the other corners: 114 s at ss_cold (``base_step_ss``),
+101 s at ff_hot (``base_step_ff``), so a bench costs about the same at every
+corner (factors 0.99 and 0.88 of tt).  An update costs 24 to 29 s wherever
+updates fill the bench; droop, supply and the power-up runs spend most of
+their time waiting at the 5 ns step limit.
+
+Where the time goes (``e0_step``, 27,675 iterations, 6,543 accepted and 1,888
+rejected points): an update of the step bench holds about 1,900 points, of
+which about 1,450 sit in seven clusters of a few nanoseconds, one at each
+edge that reaches the 3.3 V shifters (PARK, RESET, the end of RESET, APPLY,
+the release of HOLD, TRK's rise and fall; 160 to 320 points each, steps of 3
+to 15 ps), about 75 at the tester's 1.2 V edges (D, LOAD rise and fall) and
+about 260 in the idle wait at the 5 ns limit.  The sequencer's outputs that
+switch in an update are HOLD, RST, TRK and the code bits; the bits that are
+set in both codes fall at RESET and rise again at APPLY, because the array
+resets with every plate at VSS, so they add devices to two clusters but no
+cluster of their own.
+
+3 Levers
+========
+
+Each lever is compared figure by figure with the unchanged deck (within 0.5%
+or 0.05 LSB).  Moving the step placement alone moves the timing figures:
+with tmax 4.9 ns in place of 5 ns and nothing else changed
+(``e19_step_tmax49``) the rising step's excursion moved by 0.19 LSB (3.4%),
+its impulse by 1.8% and the falling slew by 0.7%, because the input bridge
+sees each CLK crossing only at a solver point.  Levels, DNL and settling
+times are judged within the limits above; excursion, impulse and slew within
+that placement noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Bench
+     - Iterations
+     - CPU (s)
+     - Figures against the unchanged deck
+     - Folder
+   * - none (hand run of the step deck)
+     - step
+     - 27,675
+     - 106
+     - identical to ``base_step``
+     - ``e0_step``
+   * - a: CLK gated: the tester stops the sine between updates
+     - step
+     - 27,881 (+0.7%)
+     - 103
+     - levels within 0.0001 LSB; slew 2.3%, impulse 2.0% (placement)
+     - ``e1_gate``
+   * - a: LOAD's fall and the next code's D edges moved into the PARK cluster
+     - step
+     - 27,615 (-0.2%)
+     - 114
+     - levels within 0.0002 LSB; rising excursion +0.18 LSB (placement)
+     - ``e3_merge``
+   * - a: both
+     - step
+     - 27,761 (+0.3%)
+     - 110
+     - as above
+     - ``e4_gatemerge``
+   * - c: CLK gated, tmax 50 ns, the steps held near 5 ns while CLK runs by the truncation error of a 20 aF capacitor on the clock
+     - step
+     - 27,272 (-1.5%)
+     - 126
+     - levels within 0.0003 LSB; excursion +0.13 LSB
+     - ``e2_gatelim50``
+   * - c: with (a)
+     - step
+     - 27,164 (-1.8%)
+     - 112
+     - excursion -0.03 LSB
+     - ``e5_gatemergelim50``
+   * - chgtol 1e-13
+     - step
+     - 16,143 (-42%)
+     - 67
+     - levels within 0.0001 LSB, settling times within 0.2%, excursion within 0.005 LSB; slews 0.7% and 1.4%
+     - ``e6_chgtol13``
+   * - chgtol 1e-13
+     - step, ss_cold
+     - 15,655
+     - 82 (114)
+     - levels within 0.0003 LSB; excursion +0.17 LSB (3%), falling slew 1.6%
+     - ``e17_step_ss_chg``
+   * - chgtol 1e-13
+     - step, ff_hot
+     - 16,089
+     - 77 (101)
+     - levels within 0.0001 LSB; excursion -0.16 LSB, rising settling +1.3%
+     - ``e18_step_ff_chg``
+   * - chgtol 1e-13
+     - sweep part 2
+     - 202,522 (-43%)
+     - 798 (1,372)
+     - every level within 0.0084 LSB, every step within 0.0096 LSB; excursion -0.09 LSB
+     - ``e8_sweep_chg``
+   * - chgtol 1e-13
+     - handover (old windows)
+     - 154,842
+     - 720 (1,057)
+     - handover codes 136 and 112 as before, DNL within 0.0013 LSB, excursion within 0.05 LSB
+     - ``e9_hand_chg``
+   * - chgtol 1e-13, narrow windows
+     - handover
+     - stopped
+     - 131
+     - "timestep too small" at 5.936 us, 96 ns after TRK rose on the step to code 136, OUT 1.6 mV under the code's level
+     - ``e10_hand_narrow_chg``
+   * - chgtol 1e-12
+     - step
+     - stopped
+     - 24
+     - "timestep too small" at 2.258 us
+     - ``e7_chgtol12``
+   * - **chgtol 5e-14** (committed)
+     - step
+     - 19,047 (-31%)
+     - 70
+     - levels within 0.00005 LSB, settling times within 0.3%; excursion +0.28 LSB, impulse 3.6% (placement)
+     - ``e20_step_chg5``
+   * - e: **narrow handover windows**, 131 to 141 and 117 to 107 (committed)
+     - handover
+     - 163,360
+     - 655 (1,057)
+     - same handover codes, DNL within 0.01 LSB, excursion within 0.03 LSB
+     - ``e16_hand_narrow``
+   * - e: narrow windows with **chgtol 5e-14** (committed)
+     - handover
+     - 109,170 (-33%)
+     - 441 (1,057)
+     - against ``e16_hand_narrow``: codes the same, DNL within 0.012 LSB, excursion within 0.07 LSB
+     - ``e15_hand_narrow_chg5``
+   * - c: CLK gated, tmax 50 ns, with chgtol 1e-13 (200 aF)
+     - step; sweep part 2
+     - -5.4%; +1.2%
+     - 73; 844
+     - step: excursion +0.25 LSB; sweep: levels within 0.008 LSB
+     - ``e11_chg_gate50``, ``e12_sweep_chg_gate50``
+   * - d: **sweep at 0.7 us a code** with chgtol 1e-13 (committed)
+     - sweep part 2
+     - 196,267 (-3% on chgtol alone)
+     - 729
+     - against ``e8_sweep_chg``: levels within 0.0006 LSB, steps within 0.0008 LSB, excursion within 0.001 LSB
+     - ``e14_sweep_chg_07``
+   * - committed state: chgtol 5e-14, 0.7 us a code
+     - sweep part 2
+     - 234,387 (-34%)
+     - 835 (1,372)
+     - against ``base_sweep_up_2``: every level within 0.0071 LSB, every step within 0.0092 LSB; excursion 2.92 against 3.09 LSB (placement)
+     - ``e21_sweep_commit``
+   * - cell: shifter loads 1.2u/0.5u in place of 0.6u/1u (copy of the cells)
+     - step, chgtol 1e-13
+     - 15,841 (-1.9%)
+     - 93
+     - not a candidate
+     - ``e13_lshift_pmos``
+
+Lever a: Fewer 3.3 V edges: the tester makes none.  Its edges reach only the input
+bridge; gating CLK saves Icarus calls but no solver points, and folding
+LOAD's fall and the next code into the PARK cluster saves 50 quiet points an
+update that converge in one or two iterations each.  The edges that cost are
+the sequencer's, and each one the sequencer makes is needed by the array,
+the followers or the latch.
+
+Lever b: Bridge edges against the shifters: the kit buffer between bridge and
+shifter sets the shifter's input edge; 200 ps bridge edges had changed the
+points by under 1.5% on the first circuit and were not run again.  Faster
+shifter loads (a cell change, copied into the run folder) saved 2% of the
+iterations.  Not pursued.
+
+Lever c: A longer tmax needs a gated clock and a step limit while CLK runs, since
+the input bridge must see every CLK crossing.  The limit can only come from
+a truncation error (a 20 aF capacitor on the clock, 200 aF with chgtol
+1e-13, the size follows chgtol), and it gained 1.5 to 5% on the step bench and
+nothing on a sweep part: the idle wait is cheap.  Not committed.
+
+Lever d: The sweeps now step one code every 0.7 us.  OUT is sampled 130 ns after
+TRK's fall; in the 1 us runs (``base_sweep_up_2``, ``base_handover``) OUT at
+that point was within 0.002 LSB of its level 300 ns later at every code,
+including both handovers.  The gain is small (3%) because the wait is cheap.
+
+Lever e: The handover codes are 136 going up and 112 going down at tt
+(``base_handover``).  A plain deck cannot know its corner: it includes one
+stimulus, and signoff gives the corner only to post scripts and command
+benches.  One window for all corners costs at most one code more than
+windows per corner, since the thresholds are fractions of VDD (one code
+apart between corners on the earlier circuit), so the windows are 131 to
+141 and 117 to 107, five codes each side of the tt codes; 23 updates in
+place of 39.  Windows per corner would need the handover bench to become a
+command bench that writes its deck from SIGNOFF_CORNER, as the sweep does.
+The ss_cold and ff_hot codes of this circuit have not been measured; a
+window that misses one fails the bench.
+
+chgtol: the truncation-error test takes reltol times the larger of the
+charge and chgtol as its tolerance, so reltol = 1e-4, set for Newton's sake,
+had also cut the floor for every small node to a tenth of SPICE's default
+(1e-3 times 1e-14).  chgtol 1e-13 restores that floor and cuts iterations by
+42%, but stopped the narrowed handover run at the handover: OUT sat 1.6 mV
+under code 136 with TRK high and Newton failed down to 6e-21 s, the same
+stop that xtrtol 7 gave.  chgtol 5e-14 ran through that run and gives 31 to
+33%; it is committed.  The stop is a convergence weak spot of the trigger
+and latch at the handover and should be found in the cells: any change of
+step placement can land on it.
+
+4 Whole CI
+==========
+
+Each bench runs at the union of its rows' corners: step, wake, top, bottom,
+major, carry, history and handover at all three; supply at tt and ff_hot;
+droop at ff_hot; the sweeps and power-up runs at tt; offset's 50 samples at
+tt; the planted fault reruns the start-up row at every corner.  Corners other
+than the measured one are scaled by the step bench's factors.  After the
+change, every whole-macro bench is scaled by the step bench's iteration ratio
+at chgtol 5e-14 (0.69), the handover by its measured run, the sweeps by the
+committed sweep part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Before (CPU min)
+     - After (CPU min)
+     - From
+   * - step
+     - 3
+     - 5.5
+     - 3.8
+     - ``base_step``
+   * - wake
+     - 3
+     - 12.0
+     - 8.3
+     - ``base_wake``
+   * - top
+     - 3
+     - 13.2
+     - 9.1
+     - ``base_top``
+   * - bottom
+     - 3
+     - 11.6
+     - 8.0
+     - ``base_bottom``
+   * - major
+     - 3
+     - 21.8
+     - 15.0
+     - ``base_major``
+   * - carry
+     - 3
+     - 69.0
+     - 47.5
+     - ``base_carry``
+   * - history
+     - 3
+     - 31.3
+     - 21.5
+     - ``base_history``
+   * - handover
+     - 3
+     - 50.7
+     - 21.1
+     - ``base_handover``, ``e15_hand_narrow_chg5``
+   * - supply
+     - tt, ff_hot
+     - 12.5
+     - 8.6
+     - ``base_supply``
+   * - droop
+     - ff_hot
+     - 4.1
+     - 2.8
+     - ``base_droop``
+   * - powerup, powerup_b
+     - tt
+     - 4.7
+     - 3.2
+     - ``base_powerup``, ``base_powerup_b``
+   * - sweep_up, sweep_down
+     - tt, 10 parts, 530 updates
+     - 224.4
+     - 136.6
+     - ``base_sweep_up_2``, ``e21_sweep_commit``, scaled by updates
+   * - loop
+     - 3
+     - 0.2
+     - 0.2
+     - ``base_loop``
+   * - startup (3 corners, and the fault's 3 reruns)
+     - 6
+     - 1.3
+     - 1.3
+     - ``base_startup``
+   * - window
+     - 1
+     - 5.0
+     - 5.0
+     - ``base_window``
+   * - offset, 50 samples
+     - tt
+     - 2.5
+     - 2.5
+     - ``base_offset`` (one run) times 50
+   * - **all**
+     -
+     - **470**
+     - **294**
+     -
+
+The whole CI comes to about 470 CPU minutes before and 294 after (measured on
+a loaded machine, so both are up to 15% high).  That is still over the 200
+CPU-minute budget: on 2 cores 294 minutes is about 147 minutes of wall time,
+over CI's 120.  On 8 cores the longest jobs are a sweep part (14 CPU minutes
+after, ``e21_sweep_commit``) and carry at one corner (17 after), so the run
+packs into about 40 minutes, under 45.  The sweeps are 47% of what is left:
+530 updates at about 15.5 s, where the plan budgets 8 s.  The committed
+handover window holds the ff_hot codes (137 up, 112 down, ``after_handover_ff``,
+481 s) and the ss_cold codes (136 up, 112 down, ``after_handover_ss``, 451 s),
+both with the committed decks through ``signoff sim``.
+
+5 Proposals in the cells and the sequencer
+==========================================
+
+- The trigger and latch near the handover: find why Newton fails when OUT
+  sits at VH with TRK high (``e10_hand_narrow_chg``), then chgtol 1e-13
+  gives a further 15% (42% in place of 31%).
+- The clusters are set by truncation error in the blocks that switch with
+  each 3.3 V edge, not by the shifters' loads (2%, ``e13_lshift_pmos``).
+  Fewer clusters an update is a sequencer change: HOLD's release together
+  with APPLY, or RST's release together with APPLY, would each save about a
+  seventh of an update, if the array and followers allow it.
+- TRK's two clusters cost a quarter of an update (``e0_step``: 316 and 197
+  points); only the select latch needs them.

@@ -107,7 +107,9 @@ dip is larger than the plan's 0.4 V and is listed as open.
 
 ![OUT at tt](doc/out_tt.png)
 
-The sweeps step every code through the test mode at 1 us a code, at tt only, as their rows say.
+The sweeps step every code through the test mode at 0.7 us a code (the figures below are from
+runs at 1 us a code), at tt only, as their rows say. The CPU of each bench is in "Run time of
+the whole-macro benches".
 Each runs as five parts of about 52 codes, one ngspice process a part, started together by
 `benches/sweep.py`; neighbouring parts share a code, and each part after the first starts two
 codes early and drops them, because a conversion from power-on reads about 0.3 LSB off the same

@@ -49,3 +49,5 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 28. **The whole-macro decks ran at trtol = 1.** ngspice sets the truncation tolerance to 1 (from 7) whenever XSPICE devices are present, here the d_cosim sequencer and its bridges, which about triples the solver points. `set xtrtol=7` gives the default back and ran about 1.6 times faster, with OUT within 0.02 mV of trtol = 1 over codes 0 to 4 of the sweep at tt (schematic, by hand from a signoff sim folder); but in signoff sim at tt (schematic) handover and two of the five sweep_up parts then stopped with "timestep too small ... node vdd" (handover and part 3 at 35.87 us, 60 ns after TRK rose on the handover update; part 5 at 13.61 us, code 218), and a 2 ns step limit stopped handover at the same time. Fix: none; trtol stays at 1 as XSPICE sets it.
 29. **A larger step limit missed CLK edges.** With tmax 20 or 50 ns in place of 5 ns the 50 MHz sine clock was sampled too coarsely for the input bridge, so the sequencer lost cycles and the codes came out wrong. Fix: tmax stays at 5 ns; a PULSE clock was slower (more points at its corners).
 30. **A clock inside the digital domain stopped the run.** A d_source or d_osc clock feeding d_cosim directly gave "time reversal ... in Icarus Shim VPI" when the analog solver rejected a step after the co-simulator had moved on. Fix: CLK stays an analog sine through the input bridge.
+31. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code ("Run time of the whole-macro benches").
+32. **chgtol = 1e-13 stopped a handover run with "timestep too small".** 96 ns after TRK rose on the step to code 136, with OUT 1.6 mV under the code's level, Newton failed down to 6e-21 s, the stop that xtrtol = 7 gave near the same point. Fix: chgtol = 5e-14, which ran through; the trigger and latch's convergence at the handover is open.

@@ -71,3 +71,8 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 44. **The reset switches' straps landed on their gates.** The driver straps took the finger pitch of l = 0.45 um (0.83 um); the reset switches have l = 1 um, and LVS found 20 NMOS for 18. Fix: the pitch is l + 0.38 um, with l read from the schematic.
 45. **The macro's benches still simulated the schematic array.** With the layout key on the array's [[cell]] in signoff/robrail.toml, carry at tt gave the same figure and the same cells as with --schematic (-0.0588 LSB both): that configuration also lists the top level robrail as a [[cell]], and a listed parent hides its children's layouts. Fix: none in the array's block; a copy of the configuration without the robrail [[cell]] simulates the extracted array (carry at tt: -0.0395 LSB, 1894 s of CPU against 1412 s for the schematic).
 46. **Carry at ff_hot stopped on the extracted array.** With the extracted array (configuration without the robrail [[cell]]), carry at ff_hot ended in "timestep too small ... vvddl#branch" at 13.87 us; the schematic array runs through (-0.0625 LSB, 1386 s of CPU). Fix: none yet; the extracted array has 228 single-finger transistors and 155 coupling capacitors in place of 34 transistors.
+
+## Run time
+
+47. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code (doc/run_time.rst).
+48. **chgtol = 1e-13 stopped a handover run with "timestep too small".** 96 ns after TRK rose on the step to code 136, with OUT 1.6 mV under the code's level, Newton failed down to 6e-21 s, the stop that xtrtol = 7 gave near the same point. Fix: chgtol = 5e-14, which ran through; the trigger and latch's convergence at the handover is open.

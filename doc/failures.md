@@ -74,5 +74,5 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Run time
 
-47. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code (doc/run_time.rst).
+47. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code (see the run-time record, "Run time of the whole-macro benches").
 48. **chgtol = 1e-13 stopped a handover run with "timestep too small".** 96 ns after TRK rose on the step to code 136, with OUT 1.6 mV under the code's level, Newton failed down to 6e-21 s, the stop that xtrtol = 7 gave near the same point. Fix: chgtol = 5e-14, which ran through; the trigger and latch's convergence at the handover is open.

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * ampp.spice  PMOS-input class-AB Miller follower
 *------------------------------------------------------------------------------
-.subckt ampp INP INN OUT ENA ENAB STEER STEERB VBN VBP VDD VSS
+.subckt ampp INP INN OUT ENA ENAB STEER STEERB HOLD HOLDB PD PDB VBN VBP VDD VSS
 
 * input pair, bulk on the common source so its gate charge follows the input
 xm1   x    INP  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
@@ -49,18 +49,44 @@ xmn   OUT  gn   VSS  VSS sg13_hv_nmos w=208u l=0.5u ng=40  $ 40 uA, wide for 5 m
 
 * Miller compensation on the first stage's output only. A second capacitor on
 * the other output gate would need more slewing current than the floating pair has.
-xcc   cx   OUT  cap_cmim w=23.1u l=23.1u                  $ 0.8 pF, slew over 10 V/us at 0.6 of the unit current
+xcc   cx   co   cap_cmim w=23.1u l=23.1u                  $ 0.8 pF, slew over 10 V/us at 0.6 of the unit current
+* The capacitor's OUT end opens while HOLD is high, so the first stage,
+* which T drags during the reset and the apply, cannot pull the parked OUT.
+* Its plate keeps its charge and meets OUT again at the same level.
+xcon  co   HOLDB OUT VSS sg13_hv_nmos w=4u l=0.45u       $ about 1 kOhm with xcop, small against the nulling resistor
+xcop  co   HOLD  OUT VDD sg13_hv_pmos w=8u l=0.4u        $ 2x the NMOS for a flat on-resistance
+xcdn  OUT  HOLD  OUT VSS sg13_hv_nmos w=2u l=0.45u       $ half of xcon, takes its channel charge back from OUT
+xcdp  OUT  HOLDB OUT VDD sg13_hv_pmos w=4u l=0.4u        $ half of xcop, as xcdn
 xrz   x    cx   VSS  rppd w=1u l=50u                      $ 13 kOhm, zero near the output pole
 
-* park: the output gates go to their off rails through the gate switches while
+* park: the output gates go to their off rails through slow pull devices while
 * x and y are held at the class-AB replica voltages, so the compensation
 * capacitor keeps its operating charge and enabling starts near balance
 xtgn1 x    ENA  gn   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch, 0.5 ns with the gate of xmn
 xtgn2 x    ENAB gn   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
 xtgp1 y    ENA  gp   VSS sg13_hv_nmos w=2u l=0.5u         $ gate switch
 xtgp2 y    ENAB gp   VDD sg13_hv_pmos w=4u l=0.5u       $ PMOS half, 2x the NMOS for equal on-resistance
-xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.5u         $ xmp off
-xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.5u         $ xmn off
+xsgp  gp   ENA  VDD  VDD sg13_hv_pmos w=0.3u l=3u    $ xmp off with about the same time constant as xmn, so neither conducts alone
+xsgn  gn   ENAB VSS  VSS sg13_hv_nmos w=0.3u l=1.5u   $ xmn off slowly: about 10 ns on its gate, so the channel still takes most of the Cgd charge near VSS
 xsx   x    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ x held at the replica of the xmn gate
 xsy   y    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ y held at the replica of the xmp gate
+
+* release charge: when the gate switches close, the parked output gates take
+* charge from x and y and the class-AB pair first turns on the small output
+* device (xmp), which pulls OUT the wrong way by 40 to 80 mV. The enable
+* edge of the same moment returns that charge through these capacitors.
+xcmx  x    ENA  cap_cmim w=2.31u l=2.31u                   $ 8 fF, best on 1-LSB steps at tt in block runs (20 to 30 fF suits 20-LSB steps)
+xcmy  y    ENAB cap_cmim w=1.83u l=1.83u                   $ 5 fF, the same for the xmp gate
+* power-down ties: with the bias off these nodes sit between devices that are
+* all off, and the operating point finds no DC path for them.  The tail and
+* well go to VSS, so the pair stays off with its inputs at VSS.
+xpdt  td   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ tail to VSS, minimum size
+xpdd  d2   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ mirror diode to VSS, minimum size
+xpda  na   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ PMOS replica to VDD, holds y through xsy
+xpdb  vbcp PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ minimum size
+xpdc  nb   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ NMOS replica to VSS, holds x through xsx
+xpde  vbcn PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ minimum size
+xpdf  ym   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ floating-pair source to VDD, minimum size
+xpdg  xm   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ floating-pair sink to VSS, minimum size
+xpdh  co   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ capacitor end at the clamped OUT level
 .ends ampp

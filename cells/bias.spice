@@ -41,6 +41,12 @@ xpdn1 NBC PD  VSS VSS sg13_hv_nmos w=1u   l=0.5u           $ core to VSS
 xpdp1 PBC PDB VDD VDD sg13_hv_pmos w=1u   l=0.5u           $ core to VDD
 xpdn2 VBN PD  VSS VSS sg13_hv_nmos w=2u   l=0.5u           $ VBN to VSS
 xpdp2 VBP PDB VDD VDD sg13_hv_pmos w=2u   l=0.5u           $ VBP to VDD
+* nodes that the clamps above leave between devices that are all off
+xpdn3 NC1 PD  VSS VSS sg13_hv_nmos w=0.3u l=0.45u          $ cascode source to VSS, minimum size
+xpdn4 NO1 PD  VSS VSS sg13_hv_nmos w=0.3u l=0.45u          $ cascode source to VSS, minimum size
+xpdp3 NO2 PDB VDD VDD sg13_hv_pmos w=0.3u l=0.4u           $ cascode source to VDD, minimum size
+xpdp4 NK  PDB VDD VDD sg13_hv_pmos w=0.3u l=0.4u           $ kick source to VDD, minimum size
+xpdp5 NKN PDB VDD VDD sg13_hv_pmos w=0.3u l=0.4u           $ kick source to VDD, minimum size
 
 *------------------------------------------------------------------------------
 * start-up

@@ -66,6 +66,13 @@ xrbna rstfbb RST    m4  VSS sg13_hv_nmos w=1u l=0.45u      $ two in series, doub
 xrbnb m4     STEERB VSS VSS sg13_hv_nmos w=1u l=0.45u      $ matches xrbna
 xrbpa rstfbb RST    VDD VDD sg13_hv_pmos w=1u l=0.4u       $ parallel, one PMOS pulls up alone
 xrbpb rstfbb STEERB VDD VDD sg13_hv_pmos w=1u l=0.4u       $ matches xrbpa
+* stack nodes isolated by an open device while RST is high, tied so that the
+* operating point in power-down has a DC path for them (no current: the gate
+* output is already decided)
+xtm1  m1  RST   VSS VSS sg13_hv_nmos w=0.3u l=0.45u       $ below the open xxpa, output low anyway
+xtm2  m2  RST_N VDD VDD sg13_hv_pmos w=0.3u l=0.4u        $ above the open xsbnc, output high anyway
+xtm3  m3  RST_N VDD VDD sg13_hv_pmos w=0.3u l=0.4u        $ as xtm2
+xtm5  m5  RST   VSS VSS sg13_hv_nmos w=0.3u l=0.45u       $ below the open xsbnc
 xrfn  rstfb  rstfbb VSS VSS sg13_hv_nmos w=0.5u l=0.45u    $ minimum logic device: drives two 1u gates
 xrfp  rstfb  rstfbb VDD VDD sg13_hv_pmos w=1u l=0.4u       $ twice the NMOS for even edges
 

@@ -42,6 +42,14 @@ xsn2 n3   n2   sn   VSS sg13_hv_nmos w=0.5u l=0.45u     $ matches xsp2
 xsn1 sn   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u          $ one bias unit, as xsp1
 xclp n3   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ defined node in power-down
 
+* power-down ties: with the bias off these nodes sit between devices that are
+* all off, and the operating point has no DC path for them
+xpdt tail PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ tail to VSS, minimum size
+xpdd d1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ mirror diode to VDD, minimum size
+xpdn n1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ first-stage output to VDD, minimum size
+xpds sp   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ starved inverter's source to VDD, minimum size
+xpdo o2   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ NOR stack node to VDD, minimum size
+
 * output: UP = n3 and not PD
 xo1n n4   n3   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u     $ minimum inverter, drives only xo2a and xo2c
 xo1p n4   n3   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u      $ 2x the NMOS for equal edges

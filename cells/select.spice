@@ -60,6 +60,10 @@ xcl  OUT  pdd  VSS  VSS sg13_hv_nmos w=2.5u l=0.8u     $ about 1 kOhm at tt, lon
 *------------------------------------------------------------------------------
 * gates of select, thick-oxide
 *------------------------------------------------------------------------------
+* Each node inside a series stack gets a minimum tie to the rail of the
+* stack's far end while the device between it and its own rail is open, so
+* no node is left between open devices (the operating point needs a DC path);
+* the output is decided in that state, so no current flows.
 .subckt sel_inv Y A VDD VSS
 xn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u              $ minimum logic device, thick oxide
 xp Y A VDD VDD sg13_hv_pmos w=1u l=0.4u                 $ twice the NMOS for even edges
@@ -80,6 +84,7 @@ xna Y  A m1  VSS sg13_hv_nmos w=1u l=0.45u              $ two in series, doubled
 xnb m1 B VSS VSS sg13_hv_nmos w=1u l=0.45u              $ matches xna
 xpa Y  A VDD VDD sg13_hv_pmos w=1u l=0.4u               $ parallel, one PMOS pulls up alone
 xpb Y  B VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
+xta m1 B VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m1 to VDD while xnb is open; Y is high then
 .ends
 
 .subckt sel_nand3 Y A B C VDD VSS
@@ -89,6 +94,8 @@ xnc m2 C VSS VSS sg13_hv_nmos w=1.5u l=0.45u            $ matches xna
 xpa Y  A VDD VDD sg13_hv_pmos w=1u l=0.4u               $ parallel, one PMOS pulls up alone
 xpb Y  B VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
 xpc Y  C VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
+xta m1 B VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m1 to VDD while xnb is open; Y is high then
+xtb m2 C VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m2 to VDD while xnc is open
 .ends
 
 .subckt sel_nand4 Y A B C D VDD VSS
@@ -100,6 +107,9 @@ xpa Y  A VDD VDD sg13_hv_pmos w=1u l=0.4u               $ parallel, one PMOS pul
 xpb Y  B VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
 xpc Y  C VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
 xpd Y  D VDD VDD sg13_hv_pmos w=1u l=0.4u               $ matches xpa
+xta m1 B VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m1 to VDD while xnb is open; Y is high then
+xtb m2 C VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m2 to VDD while xnc is open
+xtc m3 D VDD VDD sg13_hv_pmos w=0.3u l=0.4u             $ m3 to VDD while xnd is open
 .ends
 
 .subckt sel_nor2 Y A B VDD VSS
@@ -107,6 +117,7 @@ xna Y  A VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ parallel, one NMOS pul
 xnb Y  B VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
 xpa m1 A VDD VDD sg13_hv_pmos w=2u l=0.4u               $ two PMOS in series, doubled
 xpb Y  B m1  VDD sg13_hv_pmos w=2u l=0.4u               $ matches xpa
+xta m1 A VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m1 to VSS while xpa is open; Y is low then
 .ends
 
 .subckt sel_nor3 Y A B C VDD VSS
@@ -116,6 +127,8 @@ xnc Y  C VSS VSS sg13_hv_nmos w=0.5u l=0.45u            $ matches xna
 xpa m1 A VDD VDD sg13_hv_pmos w=3u l=0.4u               $ three PMOS in series, tripled
 xpb m2 B m1  VDD sg13_hv_pmos w=3u l=0.4u               $ matches xpa
 xpc Y  C m2  VDD sg13_hv_pmos w=3u l=0.4u               $ matches xpa
+xta m1 A VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m1 to VSS while xpa is open; Y is low then
+xtb m2 B VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m2 to VSS while xpb is open
 .ends
 
 .subckt sel_nor4 Y A B C D VDD VSS
@@ -127,4 +140,7 @@ xpa m1 A VDD VDD sg13_hv_pmos w=4u l=0.4u               $ four PMOS in series, q
 xpb m2 B m1  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
 xpc m3 C m2  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
 xpd Y  D m3  VDD sg13_hv_pmos w=4u l=0.4u               $ matches xpa
+xta m1 A VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m1 to VSS while xpa is open; Y is low then
+xtb m2 B VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m2 to VSS while xpb is open
+xtc m3 C VSS VSS sg13_hv_nmos w=0.3u l=0.45u            $ m3 to VSS while xpc is open
 .ends

@@ -25,8 +25,6 @@ Cload out 0 5p
 * reltol = 1e-4: with the default the solver stopped sweeps and handover with
 * "timestep too small".  convstep, convabsstep: the CLK bridge no longer limits
 * its input's step per Newton iteration (a quarter of all iterations, same
-* points and figures).  rshunt (1 TOhm on every node) stays until the
-* power-down operating point converges without it (F8): every node has a DC
-* terminal, but without rshunt the solver fails on nodes between devices that
-* are all off in power-down.
-.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100 rshunt=1e12
+* points and figures).  No rshunt: every node that power-down leaves between
+* devices that are all off has a tie in its cell.
+.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100

@@ -22,8 +22,8 @@ Xlogic clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0
 + lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n vddl 0 robrail_logic
 Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n robrail
 Cload out 0 5p
-* as benches/include/macro.spice, rshunt included (F8 open)
-.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100 rshunt=1e12
+* as in the other whole-macro decks
+.option method=gear reltol=1e-4 klu convstep=100 convabsstep=100
 
 * latch starting states: way = 1 or 0, set by the deck
 

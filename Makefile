@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-stimulus test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-stimulus check-warnings test-python test-rtl test demo sim signoff crossings clean
 
 all: rtl netlist
 
@@ -101,6 +101,15 @@ sim: all extract
 
 signoff: all extract
 	signoff run $(CONFIG)
+
+# every ngspice log of the last sign-off run, searched for the kit resistor
+# model's range warning (F11); no log at all is a failure, not a pass
+check-warnings:
+	@logs=$$(find build/signoff -name run.log | wc -l); \
+	test "$$logs" -gt 0 || { echo "check-warnings: no run logs under build/signoff"; exit 1; }; \
+	warned=$$(grep -l "greater than specified by vmax" $$(find build/signoff -name run.log) || true); \
+	if [ -n "$$warned" ]; then echo "check-warnings: vmax warnings in"; echo "$$warned"; exit 1; fi; \
+	echo "check-warnings: $$logs run logs, none with a vmax warning"
 
 clean:
 	rm -rf build

@@ -48,8 +48,12 @@ Xsel up trk 0 0 pds 0 out seln enn ennb enp enpb vdd 0 select
 Cenn enn 0 50f
 Cenp enp 0 50f
 
-.option method=gear reltol=1e-4
-.dc Vin 0 {vdd} 5m
+* noopiter: straight to gmin stepping, whose iterates stay inside the rppd model range (F11)
+.option method=gear reltol=1e-4 noopiter
+* swept down from VDD: from Vin = 0 the sweep's first operating point sent one
+* Newton iterate of ampp's degeneration resistor past the rppd model's vmax at
+* ss_cold (F11); from VDD every iterate stays inside.  The post script sorts.
+.dc Vin {vdd} 0 -5m
 .tran 10n 22u
 
 .control

@@ -198,3 +198,34 @@ def test_charge_without_drive_capacitance_fails(tmp_path):
     write(tmp_path / "charge.txt", ["v(src)", "v(t)"], rows)
     with pytest.raises(MeasureError):
         figures.charge(tmp_path, VDD)
+
+
+# ---------------------------------------------------------------- window
+
+def write_window(folder, vin, selection_rises_at=1.6, selection_falls_at=1.3):
+    """ampn tracks 0.3 V to VDD, ampp 0 V to 2.3 V; OUT ramps up and down once."""
+    outn = np.where(vin < 0.3, 0.3 + 0.2 * (vin - 0.3), vin)
+    outp = np.where(vin > 2.3, 2.3 + 0.2 * (vin - 2.3), vin)
+    write(folder / "window_dc.txt", ["v(in)", "v(outn)", "v(outp)"],
+          [(v, v, n, p) for v, n, p in zip(vin, outn, outp)])
+    time = np.linspace(0, 20e-6, 2001)
+    out = np.where(time < 10e-6, time / 10e-6, 2 - time / 10e-6) * VDD
+    rise = np.argmax(out >= selection_rises_at)
+    fall = len(out) - 1 - np.argmax(out[::-1] >= selection_falls_at)
+    seln = np.where((np.arange(len(time)) >= rise) & (np.arange(len(time)) <= fall), VDD, 0.0)
+    write(folder / "window_tran.txt", ["v(out)", "v(seln)"], zip(time, out, seln))
+
+
+def test_window_margins_from_a_downward_sweep(tmp_path):
+    write_window(tmp_path, np.arange(0, 3.3001, 0.005)[::-1])
+    got = figures.window(tmp_path, VDD)
+    assert got["ampn_low_v"] == pytest.approx(0.3, abs=0.006)
+    assert got["ampp_high_v"] == pytest.approx(2.3, abs=0.006)
+    assert got["margin_low_mv"] == pytest.approx(1000, abs=10)
+    assert got["margin_high_mv"] == pytest.approx(700, abs=10)
+
+
+def test_window_upward_sweep_fails(tmp_path):
+    write_window(tmp_path, np.arange(0, 3.3001, 0.005))
+    with pytest.raises(MeasureError, match="downward"):
+        figures.window(tmp_path, VDD)

@@ -268,3 +268,12 @@ def test_tracked_range_rejects_a_dead_follower():
     vin = np.arange(0, 3.3001, 0.005)
     with pytest.raises(MeasureError):
         tracked_range(vin, np.zeros_like(vin) + 3.3, 3.3)
+
+
+def test_read_wrdata_downward_sweep(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v-sweep v(in)\n 3.0 3.0\n 1.5 1.5\n 0.0 0.0\n")
+    scale, columns = read_wrdata(path, ["in"], downward=True)
+    assert list(scale) == [3.0, 1.5, 0.0]
+    with pytest.raises(MeasureError, match="backwards"):
+        read_wrdata(path, ["in"])

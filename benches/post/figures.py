@@ -322,7 +322,9 @@ def tracked_range(vin, vout, vdd):
 
 
 def window(folder, vdd):
-    _, dc = read_wrdata(folder / "window_dc.txt", ["in", "outn", "outp"])
+    _, dc = read_wrdata(folder / "window_dc.txt", ["in", "outn", "outp"], downward=True)
+    order = np.argsort(dc["in"])                  # the deck sweeps down from VDD
+    dc = {name: values[order] for name, values in dc.items()}
     time, wave = read_wrdata(folder / "window_tran.txt", ["out", "seln"])
     n_low, n_high = tracked_range(dc["in"], dc["outn"], vdd)
     p_low, p_high = tracked_range(dc["in"], dc["outp"], vdd)

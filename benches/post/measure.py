@@ -19,12 +19,13 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, downward=False):
     """Reads an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
     The first line names the columns (the scale, such as time, then v(out),
     v(xdut.seln), i(vvdd) ...).  A vector is asked for by its name with or without v( ), so "out"
-    finds v(out).  Returns (time, {name: values}).
+    finds v(out).  Returns (time, {name: values}).  The scale must rise, or
+    fall with downward=True (a DC sweep run from its top).
     """
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such file")
@@ -60,7 +61,9 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if downward and np.any(np.diff(time) > 0):
+        raise MeasureError(f"{path}: a downward sweep's scale rises")
+    if not downward and np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, {name: data[:, index] for name, index in columns.items()}
 

@@ -39,7 +39,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 21. **Trigger pulsed UP at wake.** The divider was opened at the top in power-down, so its taps rested at VSS and the threshold rose from 0 V at wake. Fix: the divider opens at the bottom, so the taps rest at VDD and come down from above (a handover can come late, never early).
 22. **Trigger decided in 77 ns.** The first-stage output swung from about 0.3 V to the second stage's trip at 2.6 V. Fix: a small diode-connected PMOS clamp on that node (1/30 of the second-stage device), a smaller mirror and shared-drain input devices: 28 to 36 ns. A 1/9 clamp stalled the node at the trip for small overdrives (47 ns).
 23. **vddlok raised LOK to 1.69 V during a 10 us VDD ramp with VDDL missing** (ss_cold). The weak load could not charge the sense node as fast as VDD rose. Fix: about 8 fF of gate capacitance from the sense node to VDD and from the first inverter's output to VSS; peak now 28 mV, at the cost of LOK falling 440 to 500 ns after VDDL is lost.
-24. **Whole-macro operating point failed.** With PD high at time 0 the trigger's divider is opened at the bottom, leaving resistor nodes with no DC path, and gmin and source stepping failed. Fix for the benches: `rshunt = 1e12` (1 TOhm from every node, about 2 pA on T).
+24. **Whole-macro operating point failed.** With PD high at time 0 the trigger's divider is opened at the bottom, leaving resistor nodes with no DC path, and gmin and source stepping failed. Fix for the benches: `rshunt = 1e12` (1 TOhm from every node, about 2 pA on T). Later fix in the cells (entry 51): every node that power-down leaves between open devices has a minimum tie, and no deck uses rshunt.
 
 ## Whole-macro runs
 
@@ -76,3 +76,10 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 47. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code (see the run-time record, "Run time of the whole-macro benches").
 48. **chgtol = 1e-13 stopped a handover run with "timestep too small".** 96 ns after TRK rose on the step to code 136, with OUT 1.6 mV under the code's level, Newton failed down to 6e-21 s, the stop that xtrtol = 7 gave near the same point. Fix: chgtol = 5e-14, which ran through; the trigger and latch's convergence at the handover is open.
+
+## Followers in HOLD and power-down ties
+
+49. **The parked OUT followed the first stage through the Miller capacitor.** With both output stages parked in HOLD, T's reset and the code's apply still swing each first stage, and the 0.8 to 0.95 pF compensation capacitor coupled that swing into the floating OUT. Fix: the capacitor's OUT end opens through a transmission gate while HOLD is high, with half-size dummies that take the switch's channel charge back from OUT; the plate keeps its charge and meets OUT again at the same level.
+50. **The release of the park pulled OUT the wrong way.** Parking the output gates through fast pull devices left the rail-side device's gate-drain charge on OUT, and at release the class-AB pair turned the small output device on first, 40 to 80 mV the wrong way. Fix: slow pull devices with matched time constants (about 10 ns on the rail-side gate, so its channel takes most of the charge) and small capacitors (8 and 5 fF) from the class-AB nodes to the enables, which return the gate charge at the release. The excursion of the full-scale step at tt went from 5.69 LSB (commit 491cc76, schematic array) to 3.31 LSB (schematic followers with these changes, extracted array; signoff sim of step); it is still over the 2 LSB row.
+51. **The operating point needed rshunt.** Nodes between devices that power-down leaves all off (tails, mirror diodes, replica nodes, the series stacks of the select gates, the trigger's divider) had no DC path. Fix: a minimum-size tie on each such node in its cell (to VSS or VDD, whichever the node rests at in power-down); the operating point converges at tt, ss_cold and ff_hot and at the eight crossing corners without rshunt, and the trigger divider's vmax warnings at ss_cold went with it. One warning was left in the window bench's first Newton iteration at ss_cold; `noopiter` in that deck, as in loop and offset (entry 38), removed it.
+

@@ -48,7 +48,7 @@ Xsel up trk 0 0 pds 0 out seln enn ennb enp enpb vdd 0 select
 Cenn enn 0 50f
 Cenp enp 0 50f
 
-* noopiter: straight to gmin stepping, whose iterates stay inside the rppd model range (F11)
+* noopiter: the operating point starts from gmin stepping, as in loop and offset (F11)
 .option method=gear reltol=1e-4 noopiter
 * swept down from VDD: from Vin = 0 the sweep's first operating point sent one
 * Newton iterate of ampp's degeneration resistor past the rppd model's vmax at

@@ -81,5 +81,5 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 49. **The parked OUT followed the first stage through the Miller capacitor.** With both output stages parked in HOLD, T's reset and the code's apply still swing each first stage, and the 0.8 to 0.95 pF compensation capacitor coupled that swing into the floating OUT. Fix: the capacitor's OUT end opens through a transmission gate while HOLD is high, with half-size dummies that take the switch's channel charge back from OUT; the plate keeps its charge and meets OUT again at the same level.
 50. **The release of the park pulled OUT the wrong way.** Parking the output gates through fast pull devices left the rail-side device's gate-drain charge on OUT, and at release the class-AB pair turned the small output device on first, 40 to 80 mV the wrong way. Fix: slow pull devices with matched time constants (about 10 ns on the rail-side gate, so its channel takes most of the charge) and small capacitors (8 and 5 fF) from the class-AB nodes to the enables, which return the gate charge at the release. The excursion of the full-scale step at tt went from 5.69 LSB (commit 491cc76, schematic array) to 3.31 LSB (schematic followers with these changes, extracted array; signoff sim of step); it is still over the 2 LSB row.
-51. **The operating point needed rshunt.** Nodes between devices that power-down leaves all off (tails, mirror diodes, replica nodes, the series stacks of the select gates, the trigger's divider) had no DC path. Fix: a minimum-size tie on each such node in its cell (to VSS or VDD, whichever the node rests at in power-down); the operating point converges at tt, ss_cold and ff_hot and at the eight crossing corners without rshunt, and the trigger divider's vmax warnings at ss_cold went with it. One warning was left in the window bench's first Newton iteration at ss_cold; `noopiter` in that deck, as in loop and offset (entry 38), removed it.
+51. **The operating point needed rshunt.** Nodes between devices that power-down leaves all off (tails, mirror diodes, replica nodes, the series stacks of the select gates, the trigger's divider) had no DC path. Fix: a minimum-size tie on each such node in its cell (to VSS or VDD, whichever the node rests at in power-down); the operating point converges at tt, ss_cold and ff_hot and at the eight crossing corners without rshunt, and the trigger divider's vmax warnings at ss_cold went with it. One warning was left in the window bench at ss_cold, from ampp's degeneration resistor at the DC sweep's first point (Vin = 0), and `noopiter` did not remove it; the sweep now runs down from VDD, and the run at ss_cold has no warning (signoff sim).
 

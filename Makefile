@@ -11,9 +11,9 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-stimulus check-warnings test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff crossings clean
 
-all: rtl netlist
+all: rtl netlist stimulus
 
 # sequencer for d_cosim
 rtl: build/rtl/robrail_cosim.vvp
@@ -61,7 +61,9 @@ check-layout: build/layout/array.gds
 doc/array_layout.png: build/layout/array.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
-stimulus:
+# the testers of the macro benches, typed out from their schedules into build/
+stimulus: build/stimuli/stim_step.spice
+build/stimuli/stim_step.spice: benches/stim.py
 	$(PYTHON) benches/stim.py
 
 # CI: generated files must equal what their generators make now
@@ -72,11 +74,6 @@ check-netlist:
 	$(MAKE) --no-print-directory -B netlist/robrail.spice
 	diff -u build/robrail.spice.committed netlist/robrail.spice
 	git diff --exit-code -- xschem netlist
-
-check-stimulus:
-	$(PYTHON) benches/stim.py
-	git diff --exit-code -- benches/include
-
 
 # tests
 test-python:

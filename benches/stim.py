@@ -2,12 +2,12 @@
 #------------------------------------------------------------------------------
 # stim.py  tester stimulus and sample schedules of the macro benches
 #------------------------------------------------------------------------------
-"""Types out benches/include/stim_<bench>.spice, one tester subcircuit a bench.
+"""Types out build/stimuli/stim_<bench>.spice, one tester subcircuit a bench.
 
 Each bench's schedule lives here once: the decks include the generated
 stimulus, and the post scripts import the same schedule to know when to
-sample OUT and which code it should hold then.  Run `python3 benches/stim.py`
-after a change; CI regenerates the files and fails if they differ.
+sample OUT and which code it should hold then.  `make stimulus` (part of
+`make all`) writes the files; they are build output and never committed.
 """
 from pathlib import Path
 
@@ -16,7 +16,7 @@ EDGE = 0.2 * NS            # tester edge, 10-90 about 160 ps
 SIGNALS = ["CLK", "RSTN", "EN", "LOAD", "TM", "TCK", "TDIR", "TSEL1", "TSEL0",
            "D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0"]
 SETTLE = 10 * NS           # sample this long before the next update starts
-OUTDIR = Path(__file__).resolve().parent / "include"
+OUTDIR = Path(__file__).resolve().parent.parent / "build" / "stimuli"
 
 
 class Tester:
@@ -347,7 +347,7 @@ def schedule(name):
 
 
 def main():
-    OUTDIR.mkdir(exist_ok=True)
+    OUTDIR.mkdir(parents=True, exist_ok=True)
     for name, make in SCHEDULES.items():
         tester = make()
         (OUTDIR / f"stim_{name}.spice").write_text(tester.spice())

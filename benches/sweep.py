@@ -67,7 +67,7 @@ def deck(direction, part, header, netlist):
         f".include {netlist}",
         ".include sg13g2_buf_1.spice",
         f".include {ROOT}/benches/include/logic.spice",
-        f".include {ROOT}/benches/include/stim_{name}.spice",
+        f".include {ROOT}/build/stimuli/stim_{name}.spice",
         f".include {ROOT}/benches/include/macro.spice",
         '.model seq d_cosim simulation="ivlng" sim_args=["./cosim.vvp"]',
         "",

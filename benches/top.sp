@@ -7,7 +7,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include netlist/robrail.spice
 .include benches/include/logic.spice
-.include benches/include/stim_top.spice
+.include build/stimuli/stim_top.spice
 .include benches/include/macro.spice
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/robrail_cosim.vvp"]
 

@@ -2,55 +2,57 @@
 * select.spice  follower select latch, enables and output clamp
 *------------------------------------------------------------------------------
 .subckt select UP TRK FN FP PD HOLD OUT SELN ENN ENNB ENP ENPB VDD VSS
+* The gate instances carry no sizes: each gate subcircuit at the end of the
+* file sizes its own devices, with the reasons there.
 
 * input inverters
-xiup upb  UP   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xifn fnb  FN   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xifp fpb  FP   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xipd pdb  PD   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xipc pdd  pdb  VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
+xiup upb  UP   VDD VSS sel_inv
+xifn fnb  FN   VDD VSS sel_inv
+xifp fpb  FP   VDD VSS sel_inv
+xipd pdb  PD   VDD VSS sel_inv
+xipc pdd  pdb  VDD VSS sel_inv4                         $ 4x: drives the OUT clamp's gate
 
 * TRK and a copy four stages later: the select latch listens only while
 * both are high, the sample latch follows only while both are low, so at
 * either edge of TRK the sample is held before the select latch can move
-xit1 t1   TRK  VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xit2 t2   t1   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xit3 t3   t2   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xit4 trkd t3   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xita tab  TRK  trkd VDD VSS sel_nand2                   $ sel_nand2, sizes in the gate
-xitb trka tab  VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xitc smp  TRK  trkd VDD VSS sel_nor2                    $ sel_nor2, sizes in the gate
-xitd smpb smp  VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
+xit1 t1   TRK  VDD VSS sel_inv
+xit2 t2   t1   VDD VSS sel_inv
+xit3 t3   t2   VDD VSS sel_inv
+xit4 trkd t3   VDD VSS sel_inv
+xita tab  TRK  trkd VDD VSS sel_nand2
+xitb trka tab  VDD VSS sel_inv
+xitc smp  TRK  trkd VDD VSS sel_nor2
+xitd smpb smp  VDD VSS sel_inv
 
 * sample latch: holds the selection found at TRK's rise
-xsg1 sel  s0   smp  smpb VDD VSS sel_tg                 $ sel_tg, minimum pass gate
-xsi1 s0b  s0   VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xsi2 s0f  s0b  VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xsg2 s0f  s0   smpb smp  VDD VSS sel_tg                 $ sel_tg, minimum pass gate
+xsg1 sel  s0   smp  smpb VDD VSS sel_tg
+xsi1 s0b  s0   VDD VSS sel_inv
+xsi2 s0f  s0b  VDD VSS sel_inv
+xsg2 s0f  s0   smpb smp  VDD VSS sel_tg
 
 * one change an update: from ampp (s0 low) only a set, from ampn only a reset
-xgs1 sab  trka UP   s0b  VDD VSS sel_nand3              $ sel_nand3, sizes in the gate
-xgs2 u    fnb  sab  VDD VSS sel_nand2                   $ sel_nand2, sizes in the gate
-xgs3 ub   u    VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xgs4 set  PD   FP   ub   VDD VSS sel_nor3               $ sel_nor3, sizes in the gate
-xgr1 rab  trka upb  s0   fnb  VDD VSS sel_nand4         $ sel_nand4, sizes in the gate
-xgr2 rst  pdb  fpb  rab  VDD VSS sel_nand3              $ sel_nand3, sizes in the gate
+xgs1 sab  trka UP   s0b  VDD VSS sel_nand3
+xgs2 u    fnb  sab  VDD VSS sel_nand2
+xgs3 ub   u    VDD VSS sel_inv
+xgs4 set  PD   FP   ub   VDD VSS sel_nor3
+xgr1 rab  trka upb  s0   fnb  VDD VSS sel_nand4
+xgr2 rst  pdb  fpb  rab  VDD VSS sel_nand3
 
 * select latch: q high selects ampn; reset wins in power-down and on FP
-xlq  q    rst  qb   VDD VSS sel_nor2                    $ sel_nor2, sizes in the gate
-xlqb qb   set  q    VDD VSS sel_nor2                    $ sel_nor2, sizes in the gate
-xlb1 selb q    VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xlb2 sel  selb VDD VSS sel_inv                          $ sel_inv, minimum gate (sizes in the gate)
-xlb3 SELN selb VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
+xlq  q    rst  qb   VDD VSS sel_nor2
+xlqb qb   set  q    VDD VSS sel_nor2
+xlb1 selb q    VDD VSS sel_inv
+xlb2 sel  selb VDD VSS sel_inv
+xlb3 SELN selb VDD VSS sel_inv4                         $ 4x: SELN leaves the cell for the trigger's threshold switches
 
 * enables, break-before-make: each waits for the other's output to fall;
 * both parked while HOLD is high
-xen1 enna selb PD   HOLD ENP  VDD VSS sel_nor4          $ sel_nor4, sizes in the gate
-xen2 ENNB enna VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
-xen3 ENN  ENNB VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
-xep1 enpa sel  PD   HOLD ENN  VDD VSS sel_nor4          $ sel_nor4, sizes in the gate
-xep2 ENPB enpa VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
-xep3 ENP  ENPB VDD VSS sel_inv4                         $ sel_inv4, 4x inverter for the heavier loads (sizes in the gate)
+xen1 enna selb PD   HOLD ENP  VDD VSS sel_nor4
+xen2 ENNB enna VDD VSS sel_inv4                         $ 4x: drives ampn's gate switches and park devices
+xen3 ENN  ENNB VDD VSS sel_inv4                         $ 4x: as xen2
+xep1 enpa sel  PD   HOLD ENN  VDD VSS sel_nor4
+xep2 ENPB enpa VDD VSS sel_inv4                         $ 4x: drives ampp's gate switches and park devices
+xep3 ENP  ENPB VDD VSS sel_inv4                         $ 4x: as xep2
 
 * output clamp in power-down
 xcl  OUT  pdd  VSS  VSS sg13_hv_nmos w=2.5u l=0.8u     $ about 1 kOhm at tt, long L for low leakage in hold

@@ -65,6 +65,7 @@ def deck(direction, part, header, netlist):
         "*" + "-" * 78,
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT}/netlist/robrail.spice",
         ".include sg13g2_buf_1.spice",
         f".include {ROOT}/benches/include/logic.spice",
         f".include {ROOT}/build/stimuli/stim_{name}.spice",

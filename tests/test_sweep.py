@@ -41,6 +41,8 @@ def test_part_ends_outside_the_handover_band():
 def test_deck_includes_its_part_and_runs_past_the_last_sample():
     text = sweep.deck("down", 2, "/h/header.spice", "/h/cells.spice")
     assert "stim_sweep_down_2.spice" in text and ".include /h/cells.spice" in text
+    # the leaves come from signoff's netlist, the top level that joins them from the project
+    assert text.index(".include /h/cells.spice") < text.index("netlist/robrail.spice")
     stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
     assert stop > max(m[0] for m in schedule("sweep_down_2").samples)
 

@@ -83,3 +83,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 50. **The release of the park pulled OUT the wrong way.** Parking the output gates through fast pull devices left the rail-side device's gate-drain charge on OUT, and at release the class-AB pair turned the small output device on first, 40 to 80 mV the wrong way. Fix: slow pull devices with matched time constants (about 10 ns on the rail-side gate, so its channel takes most of the charge) and small capacitors (8 and 5 fF) from the class-AB nodes to the enables, which return the gate charge at the release. The excursion of the full-scale step at tt went from 5.69 LSB (commit 491cc76, schematic array) to 3.31 LSB (schematic followers with these changes, extracted array; signoff sim of step); it is still over the 2 LSB row.
 51. **The operating point needed rshunt.** Nodes between devices that power-down leaves all off (tails, mirror diodes, replica nodes, the series stacks of the select gates, the trigger's divider) had no DC path. Fix: a minimum-size tie on each such node in its cell (to VSS or VDD, whichever the node rests at in power-down); the operating point converges at tt, ss_cold and ff_hot and at the eight crossing corners without rshunt, and the trigger divider's vmax warnings at ss_cold went with it. One warning was left in the window bench at ss_cold, from ampp's degeneration resistor at the DC sweep's first point (Vin = 0), and `noopiter` did not remove it; the sweep now runs down from VDD, and the run at ss_cold has no warning (signoff sim).
 
+
+## Sign-off configuration
+
+52. **The sweeps lost the top level.** With the robrail [[cell]] taken out of `signoff/robrail.toml` so that the macro's benches simulate the extracted array (entry 45), signoff's netlist holds only the listed leaves; the plain decks include `netlist/robrail.spice` themselves, but the sweep parts that `benches/sweep.py` writes included only signoff's netlist and stopped at once with "unknown subckt ... robrail" (signoff sim of sweep_up at tt). Fix: each part includes `netlist/robrail.spice` after signoff's netlist, and the sweep test checks the order.

@@ -89,7 +89,7 @@ test:
 	bash .ci/run
 
 # the whole DAC at tt on a short code sequence, with a plot of OUT
-demo: all
+demo: all extract
 	$(PYTHON) tools/demo.py
 
 # one bench at one corner while designing: make sim BENCH=step CORNER=tt

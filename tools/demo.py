@@ -32,7 +32,7 @@ def main():
     axis.plot(time * 1e6, wave["out"], linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("OUT (V)")
-    axis.set_title("robrail at tt, codes 8, 24 ... 248 (schematic)")
+    axis.set_title("robrail at tt, codes 8, 24 ... 248 (extracted array)")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "out.png")

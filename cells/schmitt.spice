@@ -44,7 +44,9 @@ xclp n3   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ defined node in power-d
 
 * power-down ties: with the bias off these nodes sit between devices that are
 * all off, and the operating point has no DC path for them
-xpdt tail PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ tail to VSS, minimum size
+* no tie on the tail: the threshold input (vref, at VDD in power-down) holds
+* xin2 on, so the tail follows n1; a tail tie to VSS made a path from VDD
+* through xpdn and xin2, 96 uA at ff_hot
 xpdd d1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ mirror diode to VDD, minimum size
 xpdn n1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ first-stage output to VDD, minimum size
 xpds sp   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ starved inverter's source to VDD, minimum size

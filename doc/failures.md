@@ -87,3 +87,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 ## Sign-off configuration
 
 52. **The sweeps lost the top level.** With the robrail [[cell]] taken out of `signoff/robrail.toml` so that the macro's benches simulate the extracted array (entry 45), signoff's netlist holds only the listed leaves; the plain decks include `netlist/robrail.spice` themselves, but the sweep parts that `benches/sweep.py` writes included only signoff's netlist and stopped at once with "unknown subckt ... robrail" (signoff sim of sweep_up at tt). Fix: each part includes `netlist/robrail.spice` after signoff's netlist, and the sweep test checks the order.
+
+## Power-down current
+
+53. **The sleep current was 96 uA at ff_hot** (limit 2 uA; signoff sim of supply, extracted array). The power-down ties of entry 51 pulled the trigger's first-stage output n1 to VDD and its tail to VSS, while the threshold input, resting at VDD in power-down, held the input device between them on: a path from VDD through three devices, found from the operating point's node voltages (n1 at 0.74 V, tail at 0.62 V). Fix: no tie on the tail; it follows n1 through that input device and has its DC path there. The operating point in power-down then draws 0.16 uA from VDD at ff_hot.

@@ -14,14 +14,14 @@ xst1n tail STEERB td  VSS  sg13_hv_nmos w=4u l=0.5u      $ NMOS half: the PMOS r
 xst2  VSS  STEERB td  VDD  sg13_hv_pmos w=8u l=0.5u      $ dummy drain keeps xmt in saturation
 
 * mirror load, weak inversion and degenerated to keep VGS low at the bottom of the range
-xm3   d2   d2   s3   VSS sg13_hv_nmos w=80u l=2u ng=8     $ 160 um2 for offset, low VGS
-xm4   x    d2   s4   VSS sg13_hv_nmos w=80.72u l=2u ng=8  $ 0.9% wider cancels the VDS step from xm3 at tt
-xr3   s3   VSS  VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts the mirror's offset share
-xr4   s4   VSS  VSS      rppd w=1u l=38u                  $ matches xr3
+xm3   d2   d2   s3   VSS sg13_hv_nmos w=160u l=2u ng=16   $ 320 um2: with 5 kOhm the mirror's offset share stays near that of 160 um2 on 10 kOhm; wide for a low VGS
+xm4   x    d2   s4   VSS sg13_hv_nmos w=160.34u l=2u ng=16 $ 0.2% wider cancels the VDS step from xm3 at tt
+xr3   s3   VSS  VSS      rppd w=2u l=38u                  $ 5 kOhm, 75 mV at ff_hot: xm2 keeps 0.15 V over its saturation voltage with the inputs at VSS (F6); 2 um wide for matching
+xr4   s4   VSS  VSS      rppd w=2u l=38u                  $ matches xr3
 
 * class-AB bias, PMOS side
 xmbp1 na   na   VDD  VDD sg13_hv_pmos w=2.4u l=0.5u       $ 1/20 replica of xmp
-xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=4u l=2u           $ 2x replica of xmcp
+xmbp2 vbcp vbcp na   VDD sg13_hv_pmos w=2u l=8u           $ 2x replica of xmcp; vbcp 0.45 V at ss_cold, 0.24 V over xmbps's saturation
 xmbps vbcp VBN  VSS  VSS sg13_hv_nmos w=2u l=4u           $ 1 unit, 2 uA
 
 * class-AB bias, NMOS side
@@ -36,7 +36,7 @@ xmib1 y    VBP  ym   VDD sg13_hv_pmos w=4u l=4u           $ unit
 xmib2 y    VBP  ym   VDD sg13_hv_pmos w=4u l=4u           $ unit
 xmib3 ym   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
 xmib4 ym   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u           $ unit
-xmcp  x    vbcp y    VDD sg13_hv_pmos w=2u l=2u           $ half of xmbp2 at 1 uA
+xmcp  x    vbcp y    VDD sg13_hv_pmos w=1u l=8u           $ half of xmbp2; strong inversion, so taking the whole floating current turns xmp down to an 8 uA floor at ff_hot with OUT at VSS (F6)
 xmcn  y    vbcn x    VSS sg13_hv_nmos w=1u l=2u           $ half of xmbn2 at 1 uA
 xmit1 x    VBN  xm   VSS sg13_hv_nmos w=2u l=4u           $ unit
 xmit2 x    VBN  xm   VSS sg13_hv_nmos w=2u l=4u           $ unit

@@ -60,7 +60,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 36. **The wake figure compared OUT with itself.** It took OUT 2 us after the wake as the target, so a wake that settled on a wrong level passed, and the 2 us sleep before it ended short of the power-down operating point. Fix: the wake starts from the power-down operating point, sleeps 2 us between wakes, and is timed against code/256 of VDD.
 37. **The loop bench skipped a point with no crossing and used ideal bias.** A meas that found no unity-gain crossing left the margin undefined and the point was skipped (a dead point printed 61.98 deg); ideal 2 uA sources hid ampn's 55.2 deg at ff_hot with the bias cell's 3.16 uA. Fix: the loop and offset benches take their bias from the bias cell, the loop covers code 1, VL, mid-scale, VH and code 255 for each follower, and a missing crossing ends the run with an error.
 38. **Resistor warnings for 'voltage greater than vmax' in block benches.** The kit's resistor model warned in the first Newton iteration of the operating point, when node voltages diverge before they converge. Fix in the block benches: `.option noopiter`, which starts from gmin stepping; the warnings went. Without rshunt the whole-macro operating point still fails with noopiter alone.
-39. **ampp's loop gain at code 1 is 15.6 dB at ff_hot** against the 40 dB block budget: with OUT within 13 mV of VSS the rail-side output device is in triode and the class-AB floor current (about 30 uA there) sets a low output resistance. Doubling the rail-side devices (ampn's PMOS 288 um, ampp's NMOS 208 um) brought codes 0 to 8 within their rows; the gain needs a change of the first stage and is listed as a missed block budget.
+39. **ampp's loop gain at code 1 is 15.6 dB at ff_hot** against the 40 dB block budget: with OUT within 13 mV of VSS the rail-side output device is in triode and the class-AB floor current (about 30 uA there) sets a low output resistance. Doubling the rail-side devices (ampn's PMOS 288 um, ampp's NMOS 208 um) brought codes 0 to 8 within their rows at tt and ss_cold only: at ff_hot on the extracted array bottom_dnl stayed at -0.623 LSB (code 0 +0.186, code 1 -0.437 LSB), a missed row, not a block budget alone; the causes and the fix are entry 49.
 40. **The window bench stopped at the trigger's decision at three crossing corners.** Its 50 us triangle held OUT on VH through a whole TRK pulse, and ngspice stopped with 'timestep too small' (named node vdd) at fs_cold, ss_cold_3v6 and ff_hot_slowpass; 1 nF on VDD, a 2 or 50 ns step limit, trapezoidal integration and gear of order 2 stopped at the same point at fs_cold, and 1 nF on VDD made the locked ss_cold stop too. The cause in the circuit or the models is not isolated. Fix in the bench: the triangle takes 10 us each way, so OUT passes the threshold within one TRK pulse; the thresholds move outward by under 6 mV, which lowers both margins.
 
 ## Array layout
@@ -76,3 +76,9 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 47. **A whole-macro update cost 24 to 29 s of CPU.** reltol = 1e-4, set for Newton, also sets the truncation-error floor of every charge (reltol times the larger of the charge and chgtol), which fell to a tenth of SPICE's default; each 3.3 V edge then took 160 to 320 points of a few picoseconds. Fix: chgtol = 5e-14 (a third fewer iterations, levels within 0.02 LSB), handover windows of eleven codes around the tt handover codes, sweeps at 0.7 us a code (see the run-time record, "Run time of the whole-macro benches").
 48. **chgtol = 1e-13 stopped a handover run with "timestep too small".** 96 ns after TRK rose on the step to code 136, with OUT 1.6 mV under the code's level, Newton failed down to 6e-21 s, the stop that xtrtol = 7 gave near the same point. Fix: chgtol = 5e-14, which ran through; the trigger and latch's convergence at the handover is open.
+
+## Bottom codes at ff_hot
+
+49. **Codes 1 to 8 sat 4.7 to 6.6 mV low at ff_hot and the step from code 0 read -0.62 LSB.** ampp alone in unity gain on the bias cell (DC, codes 0 to 136) and T probed in the bottom bench split it into three parts. (a) T itself sits 0.18 LSB (2.5 mV) under code/256 of VDD at every code there, a charge of the array, not of the follower; OUT follows it down at codes 1 to 8 but cannot at code 0, where T is under VSS. (b) The first stage near VSS: with the inputs at VSS the tail sits 1.14 V up and the 10 kOhm degeneration held the mirror diode at 0.70 V, so xm2 ran 0.02 V over its saturation voltage; its output conductance (3.5 uS against 0.65 uS for xm1) gave a systematic offset of -3.8 mV at code 1 against -1.2 mV at mid-scale and cut the first stage's gain. (c) Code 0 sat 2.8 mV above VSS: the class-AB floor of 26 uA through the NMOS in triode needed more gate than the first stage gave. Fix: 5 kOhm degeneration (diode at 0.56 V, xm2 0.15 V over saturation at every corner) on a 320 um2 mirror trimmed 0.2% wide, and xmcp with its replica in strong inversion (1u/8u and 2u/8u), so that taking the whole floating current turns xmp down to an 8 uA floor with OUT at VSS. ampp alone at ff_hot: code 0 +0.13 LSB, codes 1 to 8 0.00 to -0.04 LSB. Bottom bench (extracted array): bottom_dnl -0.180 / -0.150 / -0.245 LSB and worst level -0.143 / -0.102 / -0.221 LSB at tt / ss_cold / ff_hot, against -0.357 / -0.268 / -0.623 LSB before; what is left at ff_hot is mostly T's own 0.18 LSB. The loop gain at code 1 rose from 15.6 to 27.9 dB at ff_hot (26.4 dB at 3.0 V), still under the 40 dB block budget.
+50. **Changes that did not mend the bottom codes** (ampp alone, DC at ff_hot, LSB of 3.6 V; code 0, code 1, mid-scale). NMOS 416 um with its replica doubled: +0.10, -0.35, -0.13; OUT's gate sits lower at every code, so the mirror's VDS step and xm2's edge both grow. xmp 96 um with its replica: +0.18, -0.27, -0.08, no change. The floating pair in strong inversion alone (xmcp 1u/4u): +0.07, -0.31, -0.08; the floor falls to 8 uA but xm2 stays at its edge. 5 kOhm alone: +0.30, +0.03, -0.03; codes 1 to 8 mended but code 0 higher, as the first stage then gives OUT's gate less.
+51. **5 kOhm on the 160 um2 mirror cost offset.** With the resistors halved in length and the floating pair in strong inversion, bottom_dnl at ff_hot came to -0.254 LSB (mirror trim still 0.9%, ampp +0.025 LSB at tt mid-scale) and -0.278 LSB once retrimmed to 0.6%, but ampp's offset sigma rose from 1.56 to 1.91 mV (ampp alone, 60 samples at tt, same seeds) and the offset_difference row's 3 sigma from 0.458 to 0.519 LSB: the smaller degeneration passes more of the mirror's threshold mismatch. Fix: the mirror at 320 um2 (1.68 mV) and the 5 kOhm drawn 2 um wide at the old length (1.59 mV).

@@ -81,4 +81,4 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 49. **Codes 1 to 8 sat 4.7 to 6.6 mV low at ff_hot and the step from code 0 read -0.62 LSB.** ampp alone in unity gain on the bias cell (DC, codes 0 to 136) and T probed in the bottom bench split it into three parts. (a) T itself sits 0.18 LSB (2.5 mV) under code/256 of VDD at every code there, a charge of the array, not of the follower; OUT follows it down at codes 1 to 8 but cannot at code 0, where T is under VSS. (b) The first stage near VSS: with the inputs at VSS the tail sits 1.14 V up and the 10 kOhm degeneration held the mirror diode at 0.70 V, so xm2 ran 0.02 V over its saturation voltage; its output conductance (3.5 uS against 0.65 uS for xm1) gave a systematic offset of -3.8 mV at code 1 against -1.2 mV at mid-scale and cut the first stage's gain. (c) Code 0 sat 2.8 mV above VSS: the class-AB floor of 26 uA through the NMOS in triode needed more gate than the first stage gave. Fix: 5 kOhm degeneration (diode at 0.56 V, xm2 0.15 V over saturation at every corner) on a 320 um2 mirror trimmed 0.2% wide, and xmcp with its replica in strong inversion (1u/8u and 2u/8u), so that taking the whole floating current turns xmp down to an 8 uA floor with OUT at VSS. ampp alone at ff_hot: code 0 +0.13 LSB, codes 1 to 8 0.00 to -0.04 LSB. Bottom bench (extracted array): bottom_dnl -0.180 / -0.150 / -0.245 LSB and worst level -0.143 / -0.102 / -0.221 LSB at tt / ss_cold / ff_hot, against -0.357 / -0.268 / -0.623 LSB before; what is left at ff_hot is mostly T's own 0.18 LSB. The loop gain at code 1 rose from 15.6 to 27.9 dB at ff_hot (26.4 dB at 3.0 V), still under the 40 dB block budget.
 50. **Changes that did not mend the bottom codes** (ampp alone, DC at ff_hot, LSB of 3.6 V; code 0, code 1, mid-scale). NMOS 416 um with its replica doubled: +0.10, -0.35, -0.13; OUT's gate sits lower at every code, so the mirror's VDS step and xm2's edge both grow. xmp 96 um with its replica: +0.18, -0.27, -0.08, no change. The floating pair in strong inversion alone (xmcp 1u/4u): +0.07, -0.31, -0.08; the floor falls to 8 uA but xm2 stays at its edge. 5 kOhm alone: +0.30, +0.03, -0.03; codes 1 to 8 mended but code 0 higher, as the first stage then gives OUT's gate less.
-51. **5 kOhm on the 160 um2 mirror cost offset.** With the resistors halved in length and the floating pair in strong inversion, bottom_dnl at ff_hot came to -0.254 LSB (mirror trim still 0.9%, ampp +0.025 LSB at tt mid-scale) and -0.278 LSB once retrimmed to 0.6%, but ampp's offset sigma rose from 1.56 to 1.91 mV (ampp alone, 60 samples at tt, same seeds) and the offset_difference row's 3 sigma from 0.458 to 0.519 LSB: the smaller degeneration passes more of the mirror's threshold mismatch. Fix: the mirror at 320 um2 (1.68 mV) and the 5 kOhm drawn 2 um wide at the old length (1.59 mV).
+51. **5 kOhm on the 160 um2 mirror cost offset.** With the resistors halved in length and the floating pair in strong inversion, bottom_dnl at ff_hot came to -0.254 LSB (mirror trim still 0.9%, ampp +0.025 LSB at tt mid-scale) and -0.278 LSB once retrimmed to 0.6%, but ampp's offset sigma rose from 1.56 to 1.91 mV (ampp alone, 60 samples at tt, same seeds) and the offset_difference row's 3 sigma from 0.458 to 0.519 LSB: the smaller degeneration passes more of the mirror's threshold mismatch. Fix: the mirror at 320 um2 (1.68 mV) and the 5 kOhm drawn 2 um wide at the old length (1.59 mV; row 0.462 LSB at 3 sigma of 50). The 1 um by 19 um resistors also logged the kit's 'greater than vmax' warning during gmin stepping in 5 (then 2) of the 50 offset samples; at 2 um by 38 um none does.

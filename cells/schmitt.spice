@@ -50,6 +50,7 @@ xclp n3   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u    $ defined node in power-d
 xpdd d1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ mirror diode to VDD, minimum size
 xpdn n1   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ first-stage output to VDD, minimum size
 xpds sp   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ starved inverter's source to VDD, minimum size
+xpdm n2   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ second-stage output to VDD: with n1 at VDD and the sink off it floats, and a low n2 opens xsp2 against xclp
 xpdo o2   pdb  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u     $ NOR stack node to VDD, minimum size
 
 * output: UP = n3 and not PD

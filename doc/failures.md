@@ -90,7 +90,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Power-down current
 
-53. **The sleep current was 96 uA at ff_hot** (limit 2 uA; signoff sim of supply, extracted array). The power-down ties of entry 51 pulled the trigger's first-stage output n1 to VDD and its tail to VSS, while the threshold input, resting at VDD in power-down, held the input device between them on: a path from VDD through three devices, found from the operating point's node voltages (n1 at 0.74 V, tail at 0.62 V). Fix: no tie on the tail; it follows n1 through that input device and has its DC path there. The operating point in power-down then draws 0.16 uA from VDD at ff_hot.
+53. **The sleep current was 96 uA at ff_hot** (limit 2 uA; signoff sim of supply, extracted array). The power-down ties of entry 51 pulled the trigger's first-stage output n1 to VDD and its tail to VSS, while the threshold input, resting at VDD in power-down, held the input device between them on: a path from VDD through three devices, found from the operating point's node voltages (n1 at 0.74 V, tail at 0.62 V). Fix: no tie on the tail; it follows n1 through that input device and has its DC path there. The operating point in power-down then drew 0.16 uA at ff_hot, but a sleep entered from operation still drew 57 uA: with n1 at VDD and the sink unbiased, the second-stage output n2 had no DC path and kept its low level from operation, which opened the starved inverter's PMOS against n3's power-down tie (node voltages of the transient at 13.45 us against the operating point). Fix: n2 gets its own tie to VDD in power-down, and the sleep current is measured after operation, as the supply bench does.
 
 ## Bottom codes at ff_hot
 

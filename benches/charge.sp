@@ -41,7 +41,10 @@ Venpb enpb 0 pwl(0 0 12u 0 12.001u {vdd})
 Venn enn 0 pwl(0 0 12.003u 0 12.004u {vdd})
 Vennb ennb 0 pwl(0 {vdd} 12.003u {vdd} 12.004u 0)
 
-.option method=gear reltol=1e-4
+* noopiter: the operating point starts from gmin stepping, as in loop and offset;
+* the first Newton iterate had put the bias cell's resistor past the rppd
+* model's vmax at ss_cold_fastpass (F11)
+.option method=gear reltol=1e-4 noopiter
 .save v(src) v(t)
 .control
 set num_threads=1

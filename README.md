@@ -92,10 +92,11 @@ Python packages, which `.ci/run` installs.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command: runs every bench at every corner and judges each row of `signoff/robrail.limits.toml`. Only its verdict SIGNOFF PASS means signed off. |
+| `signoff` | the project's sign-off command: runs every bench at every corner and judges each row of `signoff/robrail.limits.toml`, and DRC, LVS and extraction of the drawn array (`signoff/array.toml`). Only its verdict SIGNOFF PASS means signed off. |
 | ngspice 45 with d_cosim, Icarus Verilog 13 | whole-macro benches, sequencer RTL |
 | xschem | top-level netlist from the schematic |
-| Python 3 with numpy, pytest, matplotlib | measurement code, stimulus generator, tests, plot |
+| KLayout's Python module (`$PYTHON_EXE`) | the drawn array (`layout/array.py`) and its rule checks (`layout/rules.py`) |
+| Python 3 with numpy, pytest, matplotlib | measurement code, stimulus generator, tests, plots |
 
 The main job runs the whole DAC at tt on a short code sequence (LOADs of codes 8, 24 to 248),
 prints its figures and writes `build/demo/out.png`:
@@ -110,6 +111,10 @@ The tests, the regeneration checks and the whole sign-off run with
 make test
 ```
 
-which calls `.ci/run`. On 8 cores the fresh-clone run of commit b2731cf took 56 minutes (3385 s,
-with an empty HOME), over the plan's 30 minutes (listed as open in `signoff/pending`). One bench at one corner runs with
-`make sim BENCH=step CORNER=ss_cold`.
+which calls `.ci/run`. It ends with signoff's verdict on each configuration in `signoff/`, after
+a search of every sign-off run log for the kit resistor model's range warning
+(`make check-warnings`). The fresh-clone run of commit {ci:commit} on 8 cores, with an empty HOME,
+took {ci:wall} and {ci:cpu} CPU minutes; the CPU is over the budget of about 200 minutes and is
+listed in `signoff/pending`. One bench at one corner runs with
+`make sim BENCH=step CORNER=ss_cold`; `make crossings` runs the block benches at the crossings
+of the specification's ranges, outside CI.

@@ -30,9 +30,9 @@ Vrst rst 0 pwl(0 1 1.5u 1 1.502u 0)
 Srst t 0 rst 0 swrst
 .model swrst sw vt=0.5 vh=0 ron=1 roff=1e15
 
-* followers: STEER = 0, STEERB = vdd keep both tails on
-Xn t out out enn ennb 0 vdd 0 vdd 0 vdd vbn vbp vdd 0 ampn
-Xp t out out enp enpb 0 vdd 0 vdd 0 vdd vbn vbp vdd 0 ampp
+* followers: HOLD and PD low
+Xn t out out enn ennb 0 vdd 0 vdd vbn vbp vdd 0 ampn
+Xp t out out enp enpb 0 vdd 0 vdd vbn vbp vdd 0 ampp
 Cload out 0 5p
 
 * hand over at mid-supply, 2 ns apart

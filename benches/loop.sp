@@ -33,14 +33,14 @@ vinp  srcp 0  {vdd/2}
 rinp  srcp inpp 1k
 
 * NMOS-input follower
-xampn inpn innn outn ena enab st stb st stb st stb vbn vbp vdd 0 ampn
+xampn inpn innn outn ena enab st stb st stb vbn vbp vdd 0 ampn
 lbn   outn innn 1k
 cbn   innn injn 1
 vjn   injn 0  dc 0 ac 1
 cln   outn 0  5p
 
 * PMOS-input follower
-xampp inpp innp outp ena enab st stb st stb st stb vbn vbp vdd 0 ampp
+xampp inpp innp outp ena enab st stb st stb vbn vbp vdd 0 ampp
 lbp   outp innp 1k
 cbp   innp injp 1
 vjp   injp 0  dc 0 ac 0

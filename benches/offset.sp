@@ -26,9 +26,9 @@ vin   src  0  {vdd/2}
 rin   src  in 1k
 
 * followers
-xampn in outn outn ena enab st stb st stb st stb vbn vbp vdd 0 ampn
+xampn in outn outn ena enab st stb st stb vbn vbp vdd 0 ampn
 cln   outn 0 5p
-xampp in outp outp ena enab st stb st stb st stb vbn vbp vdd 0 ampp
+xampp in outp outp ena enab st stb st stb vbn vbp vdd 0 ampp
 clp   outp 0 5p
 
 .control

@@ -24,8 +24,8 @@ Xbias pd vbn vbp vdd 0 bias
 * followers on one input
 Vin in_s 0 {vdd/2}
 Rin in_s in 1k
-Xn in outn outn vdd 0 0 vdd 0 vdd 0 vdd vbn vbp vdd 0 ampn
-Xp in outp outp vdd 0 0 vdd 0 vdd 0 vdd vbn vbp vdd 0 ampp
+Xn in outn outn vdd 0 0 vdd 0 vdd vbn vbp vdd 0 ampn
+Xp in outp outp vdd 0 0 vdd 0 vdd vbn vbp vdd 0 ampp
 Cn outn 0 5p
 Cp outp 0 5p
 

@@ -1,21 +1,26 @@
 *------------------------------------------------------------------------------
 * ampn.spice  NMOS-input class-AB Miller follower
 *------------------------------------------------------------------------------
-.subckt ampn INP INN OUT ENA ENAB STEER STEERB HOLD HOLDB PD PDB VBN VBP VDD VSS
+.subckt ampn INP INN OUT ENA ENAB HOLD HOLDB PD PDB VBN VBP VDD VSS
 
-* input pair
-xm1   x    INP  tail VSS sg13_hv_nmos w=8u l=5u ng=2      $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
+* input pair; the tail always carries its current, so the tail node, the
+* mirror and the pair sit at their operating points whenever ENA rises
+xm1   xb   INP  tail VSS sg13_hv_nmos w=8u l=5u ng=2      $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
 xm2   d2   INN  tail VSS sg13_hv_nmos w=8u l=5u ng=2      $ matches xm1
-xmt   td   VBN  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2     $ 10 units, 20 uA tail
+xmt   tail VBN  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2     $ 10 units, 20 uA tail
 
-* tail steering: into the pair through a transmission gate, or into VDD while STEER is high
-xst1  tail STEERB td  VSS sg13_hv_nmos w=4u l=0.5u       $ on outside the steered part of HOLD
-xst1p tail STEER  td  VDD sg13_hv_pmos w=8u l=0.5u       $ PMOS half: the NMOS runs out of VGS with the tail near VDD - VGS
-xst2  VDD  STEER  td  VSS sg13_hv_nmos w=4u l=0.5u       $ dummy drain keeps xmt in saturation
+* first-stage branch: xb (the drains of xm1 and xm4) drives x while the
+* output stage is enabled, and joins the mirror diode while it is parked.
+* Parked, the stage is then a pair into one diode of twice the size: it
+* cannot integrate T minus INN onto x or slam, and d2 stays at its
+* operating voltage whatever the split, so the enable meets a settled stage.
+xbxn  xb   ENA  x    VSS sg13_hv_nmos w=2u l=0.5u         $ in series with x: about 3 kOhm with xbxp, a pole near 0.7 GHz on xb
+xbxp  xb   ENAB x    VDD sg13_hv_pmos w=4u l=0.5u         $ PMOS half, 2x the NMOS; passes x at either rail while slewing
+xbd   xb   ENA  d2   VDD sg13_hv_pmos w=2u l=0.5u         $ xb to the diode while parked; d2 sits near VDD - 0.95 V, a PMOS passes it
 
 * mirror load, weak inversion and degenerated to keep VSG low at the top of the range
 xm3   d2   d2   s3   VDD sg13_hv_pmos w=40u l=1.5u ng=4   $ 60 um2 for offset
-xm4   x    d2   s4   VDD sg13_hv_pmos w=40.56u l=1.5u ng=4 $ 1.4% wider cancels the VDS step from xm3 at tt
+xm4   xb   d2   s4   VDD sg13_hv_pmos w=40.56u l=1.5u ng=4 $ 1.4% wider cancels the VDS step from xm3 at tt
 xr3   VDD  s3   VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts the mirror's offset share
 xr4   VDD  s4   VSS      rppd w=1u l=38u                  $ matches xr3
 
@@ -75,11 +80,14 @@ xsy   y    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ y held at the replic
 * charge from x and y and the class-AB pair first turns on the small output
 * device (xmn), which pulls OUT the wrong way by 40 to 80 mV. The enable
 * edge of the same moment returns that charge through these capacitors.
-xcmx  x    ENAB cap_cmim w=3.56u l=3.56u                   $ 19 fF, best on 1-LSB steps at tt in block runs (20 to 30 fF suits 20-LSB steps)
+xcmx  x    ENAB cap_cmim w=5.8u l=5.8u                     $ 50 fF, about the charge xmp's gate takes from VDD to its level: 19 fF dipped OUT 7 to 9 LSB at each enable, 42 fF 2.5 LSB (tt, macro)
 xcmy  y    ENA  cap_cmim w=1.41u l=1.41u                   $ 3 fF, the same for the xmn gate
+* parking at the top code swings the triode xmp's gate 0.7 V toward VDD and
+* its gate-drain capacitance lifts the floating OUT; ENA's fall takes it back
+xcmo  OUT  ENA  cap_cmim w=2.5u l=2.5u                     $ 10 fF: 6 mV at each edge; the full-scale fall's peak 2.3 to 1.9 LSB at tt (macro)
 * power-down ties: with the bias off these nodes sit between devices that are
 * all off, and the operating point finds no DC path for them
-xpdt  td   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ tail to VSS, minimum size
+xpdt  tail PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ tail to VSS, minimum size
 xpdd  d2   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ mirror diode to VDD, minimum size
 xpda  na   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ PMOS replica to VDD, holds x through xsx
 xpdb  vbcp PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ minimum size

@@ -1,21 +1,27 @@
 *------------------------------------------------------------------------------
 * ampp.spice  PMOS-input class-AB Miller follower
 *------------------------------------------------------------------------------
-.subckt ampp INP INN OUT ENA ENAB STEER STEERB HOLD HOLDB PD PDB VBN VBP VDD VSS
+.subckt ampp INP INN OUT ENA ENAB HOLD HOLDB PD PDB VBN VBP VDD VSS
 
-* input pair, bulk on the common source so its gate charge follows the input
-xm1   x    INP  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
+* input pair, bulk on the common source so its gate charge follows the input;
+* the tail always carries its current, so the tail node with the pair's well,
+* the mirror and the pair sit at their operating points whenever ENA rises
+xm1   xb   INP  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ 40 um2: 3-sigma offset difference under 0.6 LSB, no larger for the charge on T (F1)
 xm2   d2   INN  tail tail sg13_hv_pmos w=12u l=3.3u ng=2    $ matches xm1
-xmt   td   VBP  VDD  VDD  sg13_hv_pmos w=40u l=4u ng=4    $ 10 units, 20 uA tail
+xmt   tail VBP  VDD  VDD  sg13_hv_pmos w=40u l=4u ng=4    $ 10 units, 20 uA tail
 
-* tail steering: into the pair through a transmission gate, or into VSS while STEER is high
-xst1  tail STEER  td  VDD  sg13_hv_pmos w=8u l=0.5u      $ on outside the steered part of HOLD
-xst1n tail STEERB td  VSS  sg13_hv_nmos w=4u l=0.5u      $ NMOS half: the PMOS runs out of VSG with the tail near VSG above VSS
-xst2  VSS  STEERB td  VDD  sg13_hv_pmos w=8u l=0.5u      $ dummy drain keeps xmt in saturation
+* first-stage branch: xb (the drains of xm1 and xm4) drives x while the
+* output stage is enabled, and joins the mirror diode while it is parked.
+* Parked, the stage is then a pair into one diode of twice the size: it
+* cannot integrate T minus INN onto x or slam, and d2 stays at its
+* operating voltage whatever the split, so the enable meets a settled stage.
+xbxn  xb   ENA  x    VSS sg13_hv_nmos w=2u l=0.5u         $ in series with x: about 3 kOhm with xbxp, a pole near 0.7 GHz on xb
+xbxp  xb   ENAB x    VDD sg13_hv_pmos w=4u l=0.5u         $ PMOS half, 2x the NMOS; passes x at either rail while slewing
+xbd   xb   ENAB d2   VSS sg13_hv_nmos w=2u l=0.5u         $ xb to the diode while parked; d2 sits near 0.75 V, an NMOS passes it
 
 * mirror load, weak inversion and degenerated to keep VGS low at the bottom of the range
 xm3   d2   d2   s3   VSS sg13_hv_nmos w=80u l=2u ng=8     $ 160 um2 for offset, low VGS
-xm4   x    d2   s4   VSS sg13_hv_nmos w=80.72u l=2u ng=8  $ 0.9% wider cancels the VDS step from xm3 at tt
+xm4   xb   d2   s4   VSS sg13_hv_nmos w=80.72u l=2u ng=8  $ 0.9% wider cancels the VDS step from xm3 at tt
 xr3   s3   VSS  VSS      rppd w=1u l=38u                  $ 10 kOhm, 0.1 V, cuts the mirror's offset share
 xr4   s4   VSS  VSS      rppd w=1u l=38u                  $ matches xr3
 
@@ -75,12 +81,12 @@ xsy   y    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ y held at the replic
 * charge from x and y and the class-AB pair first turns on the small output
 * device (xmp), which pulls OUT the wrong way by 40 to 80 mV. The enable
 * edge of the same moment returns that charge through these capacitors.
-xcmx  x    ENA  cap_cmim w=2.31u l=2.31u                   $ 8 fF, best on 1-LSB steps at tt in block runs (20 to 30 fF suits 20-LSB steps)
+xcmx  x    ENA  cap_cmim w=3.4u l=3.4u                     $ 17.5 fF, about the charge xmn's gate takes from VSS to its level: 8 fF lifted OUT 3.4 LSB at the handover down, 20 fF dipped it 1.4 LSB (tt, macro)
 xcmy  y    ENAB cap_cmim w=1.83u l=1.83u                   $ 5 fF, the same for the xmp gate
 * power-down ties: with the bias off these nodes sit between devices that are
 * all off, and the operating point finds no DC path for them.  The tail and
 * well go to VSS, so the pair stays off with its inputs at VSS.
-xpdt  td   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ tail to VSS, minimum size
+xpdt  tail PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ tail and well to VSS, minimum size
 xpdd  d2   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u      $ mirror diode to VSS, minimum size
 xpda  na   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ PMOS replica to VDD, holds y through xsy
 xpdb  vbcp PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u       $ minimum size

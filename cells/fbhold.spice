@@ -1,14 +1,14 @@
 *------------------------------------------------------------------------------
-* fbhold.spice  feedback switches, OUT sample and tail-steering decode for HOLD
+* fbhold.spice  feedback switches, OUT sample and precharge decode for HOLD
 *------------------------------------------------------------------------------
 * While HOLD is low both feedback inputs follow OUT and CS tracks OUT.  When
 * HOLD rises CS keeps the OUT level of that moment; during RST both feedback
 * inputs sit at VSS; after RST, with HOLD still high, CS precharges them to
 * its copy of OUT, so that OUT supplies only the rest of their gate charge
-* when HOLD falls.  STEER = HOLD and not RST steers the followers' tails into
-* their dummy drains.  Break-before-make between the feedback clamps (rstfb)
-* and the CS switches (STEER): each waits for the other to open.
-.subckt fbhold OUT FBN FBP HOLD HOLD_N RST RST_N PD STEER STEERB VDD VSS
+* when HOLD falls.  PRE = HOLD and not RST closes the precharge switches.
+* Break-before-make between the feedback clamps (rstfb) and the CS switches
+* (PRE): each waits for the other to open.
+.subckt fbhold OUT FBN FBP HOLD HOLD_N RST RST_N PD VDD VSS
 
 * OUT sample: a slow switch, so CS never loads the loop and its recharge after HOLD
 * is a small, slow current for the live follower
@@ -27,21 +27,21 @@ xfpp OUT  HOLD   FBP VDD sg13_hv_pmos w=4u l=0.4u          $ as xfnp
 xcln FBN  rstfb VSS VSS sg13_hv_nmos w=1u l=0.45u          $ discharges the inputs (under 1 pF) within a few ns of the 40 ns reset
 xclp FBP  rstfb VSS VSS sg13_hv_nmos w=1u l=0.45u          $ as xcln
 
-* precharge of the feedback inputs from CS while STEER is high
-xprn cs   STEER  FBN VSS sg13_hv_nmos w=1u l=0.45u         $ about 10 kOhm with xprp: 2 ns into the inputs, 40 ns available
-xprp cs   STEERB FBN VDD sg13_hv_pmos w=2u l=0.4u          $ 2x the NMOS, passes the top of the range
-xpqn cs   STEER  FBP VSS sg13_hv_nmos w=1u l=0.45u         $ as xprn
-xpqp cs   STEERB FBP VDD sg13_hv_pmos w=2u l=0.4u          $ as xprp
+* precharge of the feedback inputs from CS while PRE is high
+xprn cs   PRE    FBN VSS sg13_hv_nmos w=1u l=0.45u         $ about 10 kOhm with xprp: 2 ns into the inputs, 40 ns available
+xprp cs   PREB   FBN VDD sg13_hv_pmos w=2u l=0.4u          $ 2x the NMOS, passes the top of the range
+xpqn cs   PRE    FBP VSS sg13_hv_nmos w=1u l=0.45u         $ as xprn
+xpqp cs   PREB   FBP VDD sg13_hv_pmos w=2u l=0.4u          $ as xprp
 
 * decode, thick-oxide gates
-* hd: HOLD delayed by two gates, so STEER rises after the enables have parked the
+* hd: HOLD delayed by two gates, so PRE rises after the enables have parked the
 * output stages and falls at once when HOLD falls
 xhd1n hd1 HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u         $ minimum logic device, delay only
 xhd1p hd1 HOLD VDD VDD sg13_hv_pmos w=1u l=0.4u            $ twice the NMOS for even edges
 xhd2n hd2 hd1  VSS VSS sg13_hv_nmos w=0.5u l=0.45u         $ minimum logic device, delay only
 xhd2p hd2 hd1  VDD VDD sg13_hv_pmos w=1u l=0.4u            $ twice the NMOS for even edges
 * x = NOR(RST, rstfb): high only with RST low and the clamps open.  RST (the
-* shifter's YB) is its fast edge, so STEER opens the precharge switches as the
+* shifter's YB) is its fast edge, so PRE opens the precharge switches as the
 * plates start to move; RST_N (the slower Y) also gates sb below
 xxna  x   RST   VSS VSS sg13_hv_nmos w=0.5u l=0.45u        $ parallel, one NMOS pulls down alone
 xxnb  x   rstfb VSS VSS sg13_hv_nmos w=0.5u l=0.45u        $ matches xxna
@@ -56,16 +56,16 @@ xsbpa sb  HOLD  VDD VDD sg13_hv_pmos w=1u l=0.4u           $ parallel, one PMOS 
 xsbpb sb  hd2   VDD VDD sg13_hv_pmos w=1u l=0.4u           $ matches xsbpa
 xsbpc sb  RST_N VDD VDD sg13_hv_pmos w=1u l=0.4u           $ matches xsbpa
 xsbpd sb  x     VDD VDD sg13_hv_pmos w=1u l=0.4u           $ matches xsbpa
-* STEER and STEERB drive both followers' steering switches and the precharge switches
-xstn  STEER  sb    VSS VSS sg13_hv_nmos w=2u l=0.45u       $ 4x inverter: about 60 fF of gates and wire
-xstp  STEER  sb    VDD VDD sg13_hv_pmos w=4u l=0.4u        $ twice the NMOS for even edges
-xsbn  STEERB STEER VSS VSS sg13_hv_nmos w=2u l=0.45u       $ 4x inverter, as xstn
-xsbp  STEERB STEER VDD VDD sg13_hv_pmos w=4u l=0.4u        $ twice the NMOS for even edges
-* rstfbb = NAND(RST, STEERB), rstfb = not rstfbb: the clamps close once CS is off
+* PRE and PREB drive the precharge switches and the clamp decode
+xstn  PRE    sb    VSS VSS sg13_hv_nmos w=2u l=0.45u       $ 4x inverter: edges of a few ns on the switch gates
+xstp  PRE    sb    VDD VDD sg13_hv_pmos w=4u l=0.4u        $ twice the NMOS for even edges
+xsbn  PREB   PRE   VSS VSS sg13_hv_nmos w=2u l=0.45u       $ 4x inverter, as xstn
+xsbp  PREB   PRE   VDD VDD sg13_hv_pmos w=4u l=0.4u        $ twice the NMOS for even edges
+* rstfbb = NAND(RST, PREB), rstfb = not rstfbb: the clamps close once CS is off
 xrbna rstfbb RST    m4  VSS sg13_hv_nmos w=1u l=0.45u      $ two in series, doubled against the inverter
-xrbnb m4     STEERB VSS VSS sg13_hv_nmos w=1u l=0.45u      $ matches xrbna
+xrbnb m4     PREB   VSS VSS sg13_hv_nmos w=1u l=0.45u      $ matches xrbna
 xrbpa rstfbb RST    VDD VDD sg13_hv_pmos w=1u l=0.4u       $ parallel, one PMOS pulls up alone
-xrbpb rstfbb STEERB VDD VDD sg13_hv_pmos w=1u l=0.4u       $ matches xrbpa
+xrbpb rstfbb PREB   VDD VDD sg13_hv_pmos w=1u l=0.4u       $ matches xrbpa
 * stack nodes isolated by an open device while RST is high, tied so that the
 * operating point in power-down has a DC path for them (no current: the gate
 * output is already decided)

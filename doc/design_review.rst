@@ -189,6 +189,22 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
      - ``top`` bench (codes 247 to 255) at every corner: DNL -0.230 /
        -0.227 / -0.182 LSB, no reversal, so ampn tracks the top codes; code
        255 carries the gain error of S3.
+   * - F3
+     - high
+     - OUT leaves the span of its old and new levels in every update: at
+       HOLD's release it rang +3 / -5 LSB for 50 ns, and at the latch's
+       change it dipped 9 LSB as the new follower took over (handover bench:
+       8.95 LSB at tt, 9.58 LSB at ff_hot; step bench 3.31 LSB at tt).
+     - The tails are no longer steered: a parked first stage drives its
+       mirror diode instead of x, so its mirror and tail keep their
+       operating points (Design failures, entry 49). The enable's edge
+       capacitors return the large output gate's charge (entry 50); 10 fF
+       from ampn's enable to OUT takes back the park of the triode PMOS at
+       the top code (entry 51).
+     - ``handover``: excursion 1.88 / 2.16 / 4.06 LSB and impulse 1.58 /
+       1.15 / 4.93 nV s (tt / ss_cold / ff_hot); ``step``: 1.91 / 2.23 /
+       1.55 LSB. Open at ss_cold and ff_hot: the edge capacitors return a
+       fixed charge while the gate's charge follows the corner (entry 52).
 
 2 Run time
 ==========

@@ -64,14 +64,14 @@ INSTANCES += [
                          **{f"B{i}": f"B{i}" for i in range(8)},
                          **{f"BB{i}": f"BB{i}" for i in range(8)}}),
     ("xampn", "ampn", {"INP": "T", "INN": "FBN", "OUT": "OUT", "ENA": "ENN", "ENAB": "ENNB",
-                       "STEER": "STEER", "STEERB": "STEERB", "HOLD": "HOLD", "HOLDB": "HOLD_N",
+                       "HOLD": "HOLD", "HOLDB": "HOLD_N",
                        "PD": "PD", "PDB": "PD_N", "VBN": "VBN", "VBP": "VBP", **SUPPLY}),
     ("xampp", "ampp", {"INP": "T", "INN": "FBP", "OUT": "OUT", "ENA": "ENP", "ENAB": "ENPB",
-                       "STEER": "STEER", "STEERB": "STEERB", "HOLD": "HOLD", "HOLDB": "HOLD_N",
+                       "HOLD": "HOLD", "HOLDB": "HOLD_N",
                        "PD": "PD", "PDB": "PD_N", "VBN": "VBN", "VBP": "VBP", **SUPPLY}),
     ("xfbhold", "fbhold", {"OUT": "OUT", "FBN": "FBN", "FBP": "FBP", "HOLD": "HOLD",
                            "HOLD_N": "HOLD_N", "RST": "RST", "RST_N": "RST_N", "PD": "PD",
-                           "STEER": "STEER", "STEERB": "STEERB", **SUPPLY}),
+                           **SUPPLY}),
     ("xschmitt", "schmitt", {"OUT": "OUT", "SELN": "SELN", "UP": "UP", "PD": "PD",
                              "VBN": "VBN", "VBP": "VBP", **SUPPLY}),
     ("xselect", "select", {"UP": "UP", "TRK": "TRK", "FN": "FN", "FP": "FP", "PD": "PD",
@@ -84,7 +84,7 @@ INSTANCES += [
 WIRES = [("cw_out", "OUT", "30f"),
          ("cw_sel", "SELN", "5f"), ("cw_up", "UP", "5f"), ("cw_vbn", "VBN", "20f"),
          ("cw_vbp", "VBP", "20f"), ("cw_rst", "RST", "10f"),
-         ("cw_hold", "HOLD", "5f"), ("cw_steer", "STEER", "5f"), ("cw_fbn", "FBN", "5f"),
+         ("cw_hold", "HOLD", "5f"), ("cw_fbn", "FBN", "5f"),
          ("cw_fbp", "FBP", "5f")]
 WIRES += [(f"cw_b{i}", f"B{i}", f"{2 + 2 * (i % 4)}f") for i in range(8)]
 

@@ -194,7 +194,8 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
      - OUT leaves the span of its old and new levels in every update: at
        HOLD's release it rang +3 / -5 LSB for 50 ns, and at the latch's
        change it dipped 9 LSB as the new follower took over (handover bench:
-       8.95 LSB at tt, 9.58 LSB at ff_hot; step bench 3.31 LSB at tt).
+       8.95 / 15.7 / 9.58 LSB at tt / ss_cold / ff_hot; step bench 3.31 /
+       3.84 / 2.56 LSB).
      - The tails are no longer steered: a parked first stage drives its
        mirror diode instead of x, so its mirror and tail keep their
        operating points (Design failures, entry 49). The enable's edge
@@ -203,8 +204,11 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
        the top code (entry 51).
      - ``handover``: excursion 1.88 / 2.16 / 4.06 LSB and impulse 1.58 /
        1.15 / 4.93 nV s (tt / ss_cold / ff_hot); ``step``: 1.91 / 2.23 /
-       1.55 LSB. Open at ss_cold and ff_hot: the edge capacitors return a
-       fixed charge while the gate's charge follows the corner (entry 52).
+       1.55 LSB. The full-scale steps settle later, inside their 1 us rows
+       (rise 0.563 / 0.659 / 0.512 us against 0.473 / 0.507 / 0.373 us;
+       the cause is not isolated). Open at ss_cold
+       and ff_hot: the edge capacitors return a fixed charge while the
+       gate's charge follows the corner (entry 52).
 
 2 Run time
 ==========

@@ -81,7 +81,7 @@ xsy   y    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ y held at the replic
 * charge from x and y and the class-AB pair first turns on the small output
 * device (xmp), which pulls OUT the wrong way by 40 to 80 mV. The enable
 * edge of the same moment returns that charge through these capacitors.
-xcmx  x    ENA  cap_cmim w=3.4u l=3.4u                     $ 17.5 fF, about the charge xmn's gate takes from VSS to its level: 8 fF lifted OUT 3.4 LSB at the handover down, 20 fF dipped it 1.4 LSB (tt, macro)
+xcmx  x    ENA  cap_cmim w=3.6u l=3.6u                     $ 19.5 fF, about the charge xmn's gate takes from VSS to its level: 8 fF lifted OUT 3.4 LSB at the handover down (tt), 17.5 fF 2.1 LSB at ss_cold's releases (macro)
 xcmy  y    ENAB cap_cmim w=1.83u l=1.83u                   $ 5 fF, the same for the xmp gate
 * power-down ties: with the bias off these nodes sit between devices that are
 * all off, and the operating point finds no DC path for them.  The tail and

@@ -202,8 +202,8 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
        capacitors return the large output gate's charge (entry 50); 10 fF
        from ampn's enable to OUT takes back the park of the triode PMOS at
        the top code (entry 51).
-     - ``handover``: excursion 1.88 / 2.16 / 4.06 LSB and impulse 1.58 /
-       1.15 / 4.93 nV s (tt / ss_cold / ff_hot); ``step``: 1.91 / 2.23 /
+     - ``handover``: excursion 1.88 / 1.97 / 4.05 LSB and impulse 1.58 /
+       1.03 / 4.83 nV s (tt / ss_cold / ff_hot); ``step``: 1.91 / 2.23 /
        1.55 LSB. The full-scale steps settle later, inside their 1 us rows
        (rise 0.563 / 0.659 / 0.512 us against 0.473 / 0.507 / 0.373 us;
        the cause is not isolated). Open at ss_cold

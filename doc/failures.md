@@ -64,9 +64,9 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 40. **The window bench stopped at the trigger's decision at three crossing corners.** Its 50 us triangle held OUT on VH through a whole TRK pulse, and ngspice stopped with 'timestep too small' (named node vdd) at fs_cold, ss_cold_3v6 and ff_hot_slowpass; 1 nF on VDD, a 2 or 50 ns step limit, trapezoidal integration and gear of order 2 stopped at the same point at fs_cold, and 1 nF on VDD made the locked ss_cold stop too. The cause in the circuit or the models is not isolated. Fix in the bench: the triangle takes 10 us each way, so OUT passes the threshold within one TRK pulse; the thresholds move outward by under 6 mV, which lowers both margins.
 
 49. **OUT rang 4 to 5 LSB at every HOLD release.** The tails were steered into dummy drains from the end of the reset until HOLD fell, so each first stage lost its operating point: ampn's mirror diode rose 0.4 V toward VDD and its tail node sat 0.5 V high, ampp's mirror diode fell 0.23 V and its tail node, with the pair's well, sat 1.25 V low. At the release the returning tail current first recharged those nodes, the mirror lagged the pair, and the difference current ran into x and through the Miller capacitor onto OUT: +3 / -5 LSB for about 50 ns at tt (hand deck of codes 135, 136, 137, 113, 112; schematic followers, extracted array). Tried first: tails on through HOLD (the pairs then integrated T against the sampled OUT onto the parked x, which its replica diode holds in one direction only; a 24-LSB step overshot 15 LSB, and with the feedback inputs precharged only once the code arrives, 7.7 LSB at the next 1-LSB step); half of each tail steered into the mirror diode and half into x (the current sources' drains then waited 1.7 to 2.1 V from the tail's level, 14 to 18 LSB); tails on with an 8 pF copy of OUT in place of 2 pF (9.5 LSB). Fix: no steering; the drains of the x-side pair device and of the mirror output (xb) reach x through a transmission gate while the output stage is enabled and join the mirror diode while it is parked, so a parked first stage is a pair into one diode of twice the size that can neither integrate nor slam, and its mirror and tail stay at their operating points whatever its inputs.
-50. **OUT dipped 9 LSB when the latch changed.** The enable joins x, held at the replica of the large output device's gate, to that gate parked at its rail; the gate's charge pulled the joined node most of the way back to the rail (ampn: 2.95 V against 2.65 V) while the class-AB pair lifted the small device's gate past its level (0.8 V against 0.7 V), so the small device pulled OUT the wrong way by 116 mV at tt. The edge capacitors that return that charge (19 fF on ampn's x, 8 fF on ampp's) had been tuned on block runs of 1-LSB steps, where the restart of entry 49 hid the shortfall. Fix: 50 fF on ampn's x and 17.5 fF on ampp's x, about the large gate's charge from its rail to its level (hand deck at tt: 0.5 LSB at the handover up, 0.7 LSB down; 42 and 20 fF gave 2.5 LSB on a 24-LSB step down). Larger capacitors alone, with the tails still steered, brought the handover to 1.0 / 0.3 LSB but left 5 to 7 LSB at the releases (45 and 20 fF); 75 and 40 fF gave 9.6 LSB; runs with 45 fF on ampn and 20 or 25 fF on ampp stopped with 'timestep too small' during the trigger's decision. Edge capacitors on the output gates themselves, fed from the enable through four inverters so that their parking edge comes after the gate switches have opened, held the releases at ff_hot to 1.6 LSB but, untuned, gave 5.9 LSB at the handover (hand deck at ff_hot).
+50. **OUT dipped 9 LSB when the latch changed.** The enable joins x, held at the replica of the large output device's gate, to that gate parked at its rail; the gate's charge pulled the joined node most of the way back to the rail (ampn: 2.95 V against 2.65 V) while the class-AB pair lifted the small device's gate past its level (0.8 V against 0.7 V), so the small device pulled OUT the wrong way by 116 mV at tt. The edge capacitors that return that charge (19 fF on ampn's x, 8 fF on ampp's) had been tuned on block runs of 1-LSB steps, where the restart of entry 49 hid the shortfall. Fix: 50 fF on ampn's x and 19.5 fF on ampp's x, about the large gate's charge from its rail to its level (hand deck at tt with 17.5 fF on ampp: 0.5 LSB at the handover up, 0.7 LSB down; 42 and 20 fF gave 2.5 LSB on a 24-LSB step down; 19.5 fF took ampp's releases at ss_cold from 2.1 to 1.7 LSB). Larger capacitors alone, with the tails still steered, brought the handover to 1.0 / 0.3 LSB but left 5 to 7 LSB at the releases (45 and 20 fF); 75 and 40 fF gave 9.6 LSB; runs with 45 fF on ampn and 20 or 25 fF on ampp stopped with 'timestep too small' during the trigger's decision. Edge capacitors on the output gates themselves, fed from the enable through four inverters so that their parking edge comes after the gate switches have opened, held the releases at ff_hot to 1.6 LSB but, untuned, gave 5.9 LSB at the handover (hand deck at ff_hot).
 51. **The full-scale fall rose 2.3 LSB above the top code while parked.** At code 255 ampn's large PMOS is in triode, and parking swings its gate 0.7 V toward VDD; its gate-drain capacitance lifts the floating OUT by about 19 mV, and the parking edge of the gate-charge capacitor of entry 50 adds to it. Fix: 10 fF from ampn's ENA to OUT, which takes the same charge back when ENA falls and returns it when ENA rises (hand run of the step deck at tt: 1.9 LSB in place of 2.3).
-52. **The edge capacitors of entry 50 do not follow the corners.** They return a fixed charge, C times the supply, while the large gate's charge from its rail to its level grows with its threshold: ampn's release dips 1.9 LSB at tt and ss_cold and rings +3.6 / -3.2 LSB at ff_hot, ampp's overshoots 2.1 LSB at ss_cold and dips 1.8 LSB at ff_hot (handover bench, schematic followers, extracted array). The same capacitor's parking edge also moves the parked OUT: 2.3 LSB down before ampn's releases at ff_hot. Fix: none yet; a return charge that scales with the replica gate voltage (the capacitor's far end switched between the rail and the replica node, which cannot absorb the charge as it stands) or a parking edge kept off the gate is the next step.
+52. **The edge capacitors of entry 50 do not follow the corners.** They return a fixed charge, C times the supply, while the large gate's charge from its rail to its level grows with its threshold: ampn's release dips 1.9 LSB at tt and ss_cold and rings +3.6 / -3.2 LSB at ff_hot, ampp's, with 17.5 fF, overshot 2.1 LSB at ss_cold and dipped 1.8 LSB at ff_hot, and with 19.5 fF overshoots 1.7 LSB and dips 2.3 LSB (handover bench, schematic followers, extracted array). The same capacitor's parking edge also moves the parked OUT: 2.3 LSB down before ampn's releases at ff_hot. Fix: none yet; a return charge that scales with the replica gate voltage (the capacitor's far end switched between the rail and the replica node, which cannot absorb the charge as it stands) or a parking edge kept off the gate is the next step.
 
 ## Array layout
 

@@ -83,7 +83,6 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 50. **The release of the park pulled OUT the wrong way.** Parking the output gates through fast pull devices left the rail-side device's gate-drain charge on OUT, and at release the class-AB pair turned the small output device on first, 40 to 80 mV the wrong way. Fix: slow pull devices with matched time constants (about 10 ns on the rail-side gate, so its channel takes most of the charge) and small capacitors (8 and 5 fF) from the class-AB nodes to the enables, which return the gate charge at the release. The excursion of the full-scale step at tt went from 5.69 LSB (commit 491cc76, schematic array) to 3.31 LSB (schematic followers with these changes, extracted array; signoff sim of step); it is still over the 2 LSB row.
 51. **The operating point needed rshunt.** Nodes between devices that power-down leaves all off (tails, mirror diodes, replica nodes, the series stacks of the select gates, the trigger's divider) had no DC path. Fix: a minimum-size tie on each such node in its cell (to VSS or VDD, whichever the node rests at in power-down); the operating point converges at tt, ss_cold and ff_hot and at the eight crossing corners without rshunt, and the trigger divider's vmax warnings at ss_cold went with it. One warning was left in the window bench at ss_cold, from ampp's degeneration resistor at the DC sweep's first point (Vin = 0), and `noopiter` did not remove it; the sweep now runs down from VDD, and the run at ss_cold has no warning (signoff sim).
 
-
 ## Sign-off configuration
 
 52. **The sweeps lost the top level.** With the robrail [[cell]] taken out of `signoff/robrail.toml` so that the macro's benches simulate the extracted array (entry 45), signoff's netlist holds only the listed leaves; the plain decks include `netlist/robrail.spice` themselves, but the sweep parts that `benches/sweep.py` writes included only signoff's netlist and stopped at once with "unknown subckt ... robrail" (signoff sim of sweep_up at tt). Fix: each part includes `netlist/robrail.spice` after signoff's netlist, and the sweep test checks the order.
@@ -97,3 +96,10 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 54. **Codes 1 to 8 sat 4.7 to 6.6 mV low at ff_hot and the step from code 0 read -0.62 LSB.** ampp alone in unity gain on the bias cell (DC, codes 0 to 136) and T probed in the bottom bench split it into three parts. (a) T itself sits 0.18 LSB (2.5 mV) under code/256 of VDD at every code there, a charge of the array, not of the follower; OUT follows it down at codes 1 to 8 but cannot at code 0, where T is under VSS. (b) The first stage near VSS: with the inputs at VSS the tail sits 1.14 V up and the 10 kOhm degeneration held the mirror diode at 0.70 V, so xm2 ran 0.02 V over its saturation voltage; its output conductance (3.5 uS against 0.65 uS for xm1) gave a systematic offset of -3.8 mV at code 1 against -1.2 mV at mid-scale and cut the first stage's gain. (c) Code 0 sat 2.8 mV above VSS: the class-AB floor of 26 uA through the NMOS in triode needed more gate than the first stage gave. Fix: 5 kOhm degeneration (diode at 0.56 V, xm2 0.15 V over saturation at every corner) on a 320 um2 mirror trimmed 0.2% wide, and xmcp with its replica in strong inversion (1u/8u and 2u/8u), so that taking the whole floating current turns xmp down to an 8 uA floor with OUT at VSS. ampp alone at ff_hot: code 0 +0.13 LSB, codes 1 to 8 0.00 to -0.04 LSB. Bottom bench (extracted array): bottom_dnl -0.180 / -0.150 / -0.245 LSB and worst level -0.143 / -0.102 / -0.221 LSB at tt / ss_cold / ff_hot, against -0.357 / -0.268 / -0.623 LSB before; what is left at ff_hot is mostly T's own 0.18 LSB. The loop gain at code 1 rose from 15.6 to 27.9 dB at ff_hot (26.4 dB at 3.0 V), still under the 40 dB block budget.
 55. **Changes that did not mend the bottom codes** (ampp alone, DC at ff_hot, LSB of 3.6 V; code 0, code 1, mid-scale). NMOS 416 um with its replica doubled: +0.10, -0.35, -0.13; OUT's gate sits lower at every code, so the mirror's VDS step and xm2's edge both grow. xmp 96 um with its replica: +0.18, -0.27, -0.08, no change. The floating pair in strong inversion alone (xmcp 1u/4u): +0.07, -0.31, -0.08; the floor falls to 8 uA but xm2 stays at its edge. 5 kOhm alone: +0.30, +0.03, -0.03; codes 1 to 8 mended but code 0 higher, as the first stage then gives OUT's gate less.
 56. **5 kOhm on the 160 um2 mirror cost offset.** With the resistors halved in length and the floating pair in strong inversion, bottom_dnl at ff_hot came to -0.254 LSB (mirror trim still 0.9%, ampp +0.025 LSB at tt mid-scale) and -0.278 LSB once retrimmed to 0.6%, but ampp's offset sigma rose from 1.56 to 1.91 mV (ampp alone, 60 samples at tt, same seeds) and the offset_difference row's 3 sigma from 0.458 to 0.519 LSB: the smaller degeneration passes more of the mirror's threshold mismatch. Fix: the mirror at 320 um2 (1.68 mV) and the 5 kOhm drawn 2 um wide at the old length (1.59 mV; row 0.462 LSB at 3 sigma of 50). The 1 um by 19 um resistors also logged the kit's 'greater than vmax' warning during gmin stepping in 5 (then 2) of the 50 offset samples; at 2 um by 38 um none does.
+
+## Excursion at the release and the handover
+
+57. **OUT rang 4 to 5 LSB at every HOLD release.** The tails were steered into dummy drains from the end of the reset until HOLD fell, so each first stage lost its operating point: ampn's mirror diode rose 0.4 V toward VDD and its tail node sat 0.5 V high, ampp's mirror diode fell 0.23 V and its tail node, with the pair's well, sat 1.25 V low. At the release the returning tail current first recharged those nodes, the mirror lagged the pair, and the difference current ran into x and through the Miller capacitor onto OUT: +3 / -5 LSB for about 50 ns at tt (hand deck of codes 135, 136, 137, 113, 112; schematic followers, extracted array). Tried first: tails on through HOLD (the pairs then integrated T against the sampled OUT onto the parked x, which its replica diode holds in one direction only; a 24-LSB step overshot 15 LSB, and with the feedback inputs precharged only once the code arrives, 7.7 LSB at the next 1-LSB step); half of each tail steered into the mirror diode and half into x (the current sources' drains then waited 1.7 to 2.1 V from the tail's level, 14 to 18 LSB); tails on with an 8 pF copy of OUT in place of 2 pF (9.5 LSB). Fix: no steering; the drains of the x-side pair device and of the mirror output (xb) reach x through a transmission gate while the output stage is enabled and join the mirror diode while it is parked, so a parked first stage is a pair into one diode of twice the size that can neither integrate nor slam, and its mirror and tail stay at their operating points whatever its inputs.
+58. **OUT dipped 9 LSB when the latch changed.** The enable joins x, held at the replica of the large output device's gate, to that gate parked at its rail; the gate's charge pulled the joined node most of the way back to the rail (ampn: 2.95 V against 2.65 V) while the class-AB pair lifted the small device's gate past its level (0.8 V against 0.7 V), so the small device pulled OUT the wrong way by 116 mV at tt. The edge capacitors that return that charge (19 fF on ampn's x, 8 fF on ampp's) had been tuned on block runs of 1-LSB steps, where the restart of entry 57 hid the shortfall. Fix: 50 fF on ampn's x and 19.5 fF on ampp's x, about the large gate's charge from its rail to its level (hand deck at tt with 17.5 fF on ampp: 0.5 LSB at the handover up, 0.7 LSB down; 42 and 20 fF gave 2.5 LSB on a 24-LSB step down; 19.5 fF took ampp's releases at ss_cold from 2.1 to 1.7 LSB). Larger capacitors alone, with the tails still steered, brought the handover to 1.0 / 0.3 LSB but left 5 to 7 LSB at the releases (45 and 20 fF); 75 and 40 fF gave 9.6 LSB; runs with 45 fF on ampn and 20 or 25 fF on ampp stopped with 'timestep too small' during the trigger's decision. Edge capacitors on the output gates themselves, fed from the enable through four inverters so that their parking edge comes after the gate switches have opened, held the releases at ff_hot to 1.6 LSB but, untuned, gave 5.9 LSB at the handover (hand deck at ff_hot).
+59. **The full-scale fall rose 2.3 LSB above the top code while parked.** At code 255 ampn's large PMOS is in triode, and parking swings its gate 0.7 V toward VDD; its gate-drain capacitance lifts the floating OUT by about 19 mV, and the parking edge of the gate-charge capacitor of entry 58 adds to it. Fix: 10 fF from ampn's ENA to OUT, which takes the same charge back when ENA falls and returns it when ENA rises (hand run of the step deck at tt: 1.9 LSB in place of 2.3).
+60. **The edge capacitors of entry 58 do not follow the corners.** They return a fixed charge, C times the supply, while the large gate's charge from its rail to its level grows with its threshold: ampn's release dips 1.9 LSB at tt and ss_cold and rings +3.6 / -3.2 LSB at ff_hot, ampp's, with 17.5 fF, overshot 2.1 LSB at ss_cold and dipped 1.8 LSB at ff_hot, and with 19.5 fF overshoots 1.7 LSB and dips 2.3 LSB (handover bench, schematic followers, extracted array). The same capacitor's parking edge also moves the parked OUT: 2.3 LSB down before ampn's releases at ff_hot. Fix: none yet; a return charge that scales with the replica gate voltage (the capacitor's far end switched between the rail and the replica node, which cannot absorb the charge as it stands) or a parking edge kept off the gate is the next step.

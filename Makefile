@@ -100,12 +100,20 @@ signoff: all extract
 	signoff run $(CONFIG)
 
 # every ngspice log of the last sign-off run, searched for the kit resistor
-# model's range warning (F11); no log at all is a failure, not a pass
+# model's range warning (F11); no log at all is a failure, not a pass.  Logs
+# that warn fail the check unless signoff/pending lists vmax_warnings, and a
+# listed item that no log bears out fails too, as signoff treats its rows.
 check-warnings:
 	@logs=$$(find build/signoff -name run.log | wc -l); \
 	test "$$logs" -gt 0 || { echo "check-warnings: no run logs under build/signoff"; exit 1; }; \
 	warned=$$(grep -l "greater than specified by vmax" $$(find build/signoff -name run.log) || true); \
-	if [ -n "$$warned" ]; then echo "check-warnings: vmax warnings in"; echo "$$warned"; exit 1; fi; \
+	listed=$$(grep -c "^vmax_warnings " signoff/pending || true); \
+	if [ -n "$$warned" ]; then \
+	  echo "check-warnings: vmax warnings in"; echo "$$warned"; \
+	  if [ "$$listed" -gt 0 ]; then echo "check-warnings: open, listed in signoff/pending as vmax_warnings"; exit 0; fi; \
+	  exit 1; \
+	fi; \
+	if [ "$$listed" -gt 0 ]; then echo "check-warnings: no log warns, so vmax_warnings must leave signoff/pending"; exit 1; fi; \
 	echo "check-warnings: $$logs run logs, none with a vmax warning"
 
 clean:

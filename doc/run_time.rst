@@ -2,9 +2,11 @@
 Run time of the whole-macro benches
 =====================================
 
-Every figure here is from the schematic (every leaf at transistor level, the
-sequencer RTL under d_cosim), at tt unless a row names its corner.  The runs
-are in ``/work/runs/h6/runs``, one folder each, named in the tables.
+The figures of sections 1 to 5 are from the schematic (every leaf at
+transistor level, the sequencer RTL under d_cosim), at tt unless a row names
+its corner; their runs are in ``/work/runs/h6/runs``, one folder each, named
+in the tables.  Section 6 is from the later circuit with the array extracted
+from its drawn layout, and from the fresh-clone CI run.
 
 1 Method
 ========
@@ -465,3 +467,80 @@ both with the committed decks through ``signoff sim``.
   seventh of an update, if the array and followers allow it.
 - TRK's two clusters cost a quarter of an update (``e0_step``: 316 and 197
   points); only the select latch needs them.
+
+6 After the power-down ties and the drawn array
+===============================================
+
+The circuit changed after the measurements above: power-down ties in every
+cell in place of rshunt, the Miller capacitor opened in HOLD, the array
+simulated from its extracted layout (34 merged transistors and the extracted
+capacitors in place of the schematic array), and ampp's mirror and floating
+pair resized for the bottom codes.  The figures below are CPU (user plus
+system of ``/usr/bin/time``) of ``signoff sim signoff/robrail.toml BENCH
+--corner C -j 1`` on commits 5d66aaa to fbeb846, one run each, with up to
+ten ngspice processes sharing the 8 cores, so each carries up to about 15%
+of load noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU (s)
+   * - step
+     - tt
+     - 96
+   * - wake
+     - ss_cold / tt
+     - 183 / 141
+   * - top
+     - ff_hot
+     - 208
+   * - bottom
+     - tt / ss_cold / ff_hot
+     - 168 / 170 / 178
+   * - handover
+     - tt / ff_hot
+     - 449 / 426
+   * - history
+     - tt
+     - 490
+   * - carry
+     - ss_cold / ff_hot
+     - 923 / 918
+   * - major
+     - tt
+     - 265
+   * - droop
+     - ff_hot
+     - 181
+   * - supply
+     - tt / ff_hot
+     - 199 / 186
+   * - powerup, powerup_b
+     - tt
+     - 136, 127
+   * - sweep_up, sweep_down (five parts each)
+     - tt
+     - 4,212 and 3,781
+   * - window, loop, startup, charge
+     - one corner each
+     - 108, 4, 11, 4
+   * - offset, 300 samples
+     - tt
+     - 489
+
+An update now costs about 15 s of CPU in the sweeps (7,993 s for 530
+updates) and 17 to 24 s in the other benches.  The whole CI run's CPU, from
+the fresh-clone run of commit {ci:commit}, is {ci:cpu} minutes; its wall time
+on 8 cores was {ci:wall}.
+
+Lever f, chgtol 1e-13 again after the power-down ties (commit 5d66aaa, a copy
+of the tree): step at tt 76 s against 96 s, bottom at ff_hot 162 s against
+178 s, the same figures within 0.001 LSB; handover at ss_cold ran through,
+but handover at tt stopped with "timestep too small" at 6.002 us and at
+ff_hot at 6.760 us, both at the trigger's decision in the handover update,
+where, at tt, a CLK crossing fell in the failing step.  The stop moves with the step
+placement: the tt deck run by hand with 1e-6 Ohm in place of VDD's 0.5 Ohm
+source resistance ran through the same point, and with every supply ideal it
+stopped 23 ns later.  Not committed.

@@ -103,3 +103,8 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 58. **OUT dipped 9 LSB when the latch changed.** The enable joins x, held at the replica of the large output device's gate, to that gate parked at its rail; the gate's charge pulled the joined node most of the way back to the rail (ampn: 2.95 V against 2.65 V) while the class-AB pair lifted the small device's gate past its level (0.8 V against 0.7 V), so the small device pulled OUT the wrong way by 116 mV at tt. The edge capacitors that return that charge (19 fF on ampn's x, 8 fF on ampp's) had been tuned on block runs of 1-LSB steps, where the restart of entry 57 hid the shortfall. Fix: 50 fF on ampn's x and 19.5 fF on ampp's x, about the large gate's charge from its rail to its level (hand deck at tt with 17.5 fF on ampp: 0.5 LSB at the handover up, 0.7 LSB down; 42 and 20 fF gave 2.5 LSB on a 24-LSB step down; 19.5 fF took ampp's releases at ss_cold from 2.1 to 1.7 LSB). Larger capacitors alone, with the tails still steered, brought the handover to 1.0 / 0.3 LSB but left 5 to 7 LSB at the releases (45 and 20 fF); 75 and 40 fF gave 9.6 LSB; runs with 45 fF on ampn and 20 or 25 fF on ampp stopped with 'timestep too small' during the trigger's decision. Edge capacitors on the output gates themselves, fed from the enable through four inverters so that their parking edge comes after the gate switches have opened, held the releases at ff_hot to 1.6 LSB but, untuned, gave 5.9 LSB at the handover (hand deck at ff_hot).
 59. **The full-scale fall rose 2.3 LSB above the top code while parked.** At code 255 ampn's large PMOS is in triode, and parking swings its gate 0.7 V toward VDD; its gate-drain capacitance lifts the floating OUT by about 19 mV, and the parking edge of the gate-charge capacitor of entry 58 adds to it. Fix: 10 fF from ampn's ENA to OUT, which takes the same charge back when ENA falls and returns it when ENA rises (hand run of the step deck at tt: 1.9 LSB in place of 2.3).
 60. **The edge capacitors of entry 58 do not follow the corners.** They return a fixed charge, C times the supply, while the large gate's charge from its rail to its level grows with its threshold: ampn's release dips 1.9 LSB at tt and ss_cold and rings +3.6 / -3.2 LSB at ff_hot, ampp's, with 17.5 fF, overshot 2.1 LSB at ss_cold and dipped 1.8 LSB at ff_hot, and with 19.5 fF overshoots 1.7 LSB and dips 2.3 LSB (handover bench, schematic followers, extracted array). The same capacitor's parking edge also moves the parked OUT: 2.3 LSB down before ampn's releases at ff_hot. Fix: none yet; a return charge that scales with the replica gate voltage (the capacitor's far end switched between the rail and the replica node, which cannot absorb the charge as it stands) or a parking edge kept off the gate is the next step.
+
+## Crossings
+
+61. **The window bench stopped at ff_hot_slowpass.** With the followers of entries 54 to 59, the window bench at ff, 3.6 V, 125 C with slow rppd and cap_cmim ended with "timestep too small" (named node vdd) at 8.09 us, at the trigger's decision on VH (make crossings); the earlier followers had run through there, and the bench has no sequencer, so the weak spot at the decision is in the trigger, latch and followers themselves, as in the chgtol 1e-13 stops of entry 48. Fix: none yet; listed open.
+62. **The loop bench warned of the resistor model's range at sf_cold.** Both followers' degeneration and nulling resistors log 'voltage is greater than specified by vmax' during the gmin stepping of the operating point, before it converges, although the bench starts from gmin stepping (noopiter, entry 38). Four of the 50 offset samples of the sign-off warn the same way, for ampn's nulling resistor (make check-warnings lists them). Fix: none yet; listed open.

@@ -2,19 +2,22 @@
 robrail design review record
 =============================
 
-1 Findings
-==========
+1 Findings on the plan
+======================
 
-The plan was reviewed twice before the first cut was built, by reading it
-against the specification. The first round gave findings R1 to R12, which were
-folded into the architecture before any circuit existed. A second reading gave
-cases S1 to S6. The table below keeps each finding with the fix that was made,
-the run that covers it and what that run gives now. Figures come from the
-schematic (``signoff sim`` at the corner named) unless marked otherwise.
+The plan was read twice before the first cut was built, against the
+specification.  The first round gave findings R1 to R12, which were folded
+into the architecture before any circuit existed; a second reading gave
+cases S1 to S6.  The table keeps each finding with the fix that was made, the
+run that covers it and what that run gives now.  Unless a figure names
+another run, it is from the fresh-clone CI run of commit 341501b
+(``signoff run signoff/robrail.toml``; followers, trigger, select, bias and
+shifters as schematic, the array extracted from its drawn layout), at tt /
+ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 8 30 30 27
+   :widths: 5 8 27 30 30
 
    * - #
      - Severity
@@ -29,39 +32,43 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
      - The hysteresis state is the select latch; the trigger's threshold
        follows the selection (VH while ampp drives, VL while ampn drives);
        the latch listens only while TRK is high and changes at most once an
-       update; VH - VL of 0.09 VDD (270 mV at 3.0 V).
-     - ``handover`` bench at every corner: handover at code 139 going up
-       and 115 going down at tt (140 / 116 at ff_hot), at most one latch
-       change an update, no reversal, DNL at the handover 0.023 / 0.027 /
-       0.062 LSB (tt / ss_cold / ff_hot). OUT dips 1.0 to 1.9 V in each
-       reset, more than the plan's 0.4 V (listed as open).
+       update; VH - VL of 0.09 VDD.  HOLD (F2) keeps OUT from dipping at all.
+     - ``handover``: handover codes 136 up and
+       112 down at tt (136 /
+       112 at ss_cold, 137 /
+       113 at ff_hot), at most one latch change an
+       update, no reversal; ``handover_dnl`` 0.007 /
+       -0.011 / 0.084 LSB.
    * - R2
      - high
      - Offset sigma of 2.2 mV a follower leaves 3.5% margin on the 0.75 LSB
        offset difference.
      - Long-L input pairs, degenerated weak-inversion mirrors, four-unit
        class-AB bias sources; systematic difference trimmed by mirror width.
-     - ``offset`` at tt: 300 samples while designing gave sigma 0.135 LSB,
-       mean -0.003 LSB, 3 sigma 0.41 LSB; the row's 50 samples give
-       0.350 LSB (limit 0.75).
+       The pairs were then cut to a third of their area for the charge on T
+       (F1).
+     - ``offset_difference`` (3 sigma of 50 samples at tt):
+       0.595 LSB (limit 0.75).  A 300-sample run while
+       designing is recorded with the pending row ``budget_offset_sigma``.
    * - R3
      - high
      - A class-A output stage slews at 3.9 V/us at ss_cold, so a full-scale
        step takes 1.03 us.
      - Class-AB output stages; slew set by I_tail/C_c (20 uA tail,
        0.95 / 0.8 pF).
-     - ``step`` prints each leg's slew from 20% to 80% of VDD: ss_cold
-       9.2 V/us rising, 7.7 V/us falling, settled in 0.40 / 0.37 us
-       (limit 1 us). The block budget of 10 V/us is missed in the macro
-       (listed in section 3).
+     - ``step_rise`` / ``step_fall``: 0.562 / 0.527
+       us at tt, 0.656 / 0.597 at
+       ss_cold, 0.513 / 0.497 at ff_hot
+       (limit 1); slew at ss_cold 6.91 /
+       -7.55 V/us (block budget 10).
    * - R4
      - high
      - ampp's output device as the power-down clamp must discharge its gate
        and C_c at wake (about 275 ns).
      - Separate NMOS clamp in select (about 1 kOhm); output stages parked in
        power-down.
-     - ``wake`` prints the clamp release after EN: 27.7 ns at tt; wake to
-       mid-scale 0.222 us at tt.
+     - ``wake_time``: 0.297 / 0.324 /
+       0.284 us (limit 1).
    * - R5
      - high
      - An EN pulse shorter than the synchroniser, or with CLK stopped, resets
@@ -70,8 +77,8 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
        always starts a wake update.
      - Icarus testbench (``make test-rtl``): EN pulses of 5, 12 and 30 ns at
        five CLK phases and with CLK stopped, all end in a wake update with
-       the stored code (299 checks pass). ``wake`` bench: a 5 ns EN pulse at
-       code 200 returns to its level within 0.008 LSB at tt.
+       the stored code (686 checks pass).  The ``wake`` bench wakes from a 5 ns
+       EN pulse at code 200.
    * - R6
      - medium
      - Bitwise synchronisation of D tears a code; LOAD with CLK stopped is
@@ -86,156 +93,521 @@ schematic (``signoff sim`` at the corner named) unless marked otherwise.
        enables high.
      - vddlok forces every shifter to its power-down value while VDDL is
        under about 0.7 V.
-     - ``powerup`` and ``powerup_b`` benches at tt: VDDL 50 us after VDD,
-       every shifter and the select latch started one way and the other.
-       Both ways PD stays at 3.30 V, both enables under 1 uV and OUT under
-       1.2 uV while VDDL is missing; after VDDL, RSTN and a LOAD of 128 the
-       output is 2.55 LSB under 128/256 VDD, the gain error of S3.
+     - ``powerup`` and ``powerup_b`` at tt (VDDL 50 us after VDD, every
+       shifter and the select latch started one way and the other):
+       ``powerup_pd`` 3.30 / 3.30 V,
+       ``powerup_enables`` 0.000 /
+       0.000 V.
    * - R8
      - medium/high
      - The carry bench let the handover fall on 127/128.
      - Each carry window holds one follower through TSEL; 127/128 runs with
        each.
-     - ``carry`` checks that the held follower drove every sample of its
-       window and prints each window's DNL each way: worst -0.118 / -0.119 /
-       -0.158 LSB (tt / ss_cold / ff_hot); 127/128 with ampp -0.028 and with
-       ampn 0.006 LSB at tt.
+     - ``carry_dnl`` (the held follower checked on every sample):
+       -0.038 / -0.037 / -0.040
+       LSB (limit 0.5), on the extracted array.
    * - R9
      - medium
      - C_a = 16/15 C_u with parasitic at X adds 0.28 LSB at every carry.
-     - C_a = (15 C_u + C_term + C_pX)/15 with C_pX estimated in the array
-       cell.
-     - ``carry`` at every corner on the schematic (figures under R8); the
-       drawn array is not built yet.
+     - C_a = (15 C_u + C_term + C_pX)/15 with C_pX from the extraction
+       (71.2 fF).
+     - ``carry_dnl`` under R8; the array's own DNL on T at the multiples of
+       16 (``array_dnl`` in ``signoff/array.toml``, extracted):
+       -0.029 / -0.026 / -0.032 LSB.
    * - R10
      - medium/high
      - ampn ended 0.1 V below VDD, so codes 249 to 255 clipped.
      - Weak-inversion degenerated mirror in ampn, wide rail-side output
-       devices; ampn tracks code 255 at every corner.
-     - ``window`` at ss_cold: ampn tracks 0.58 to 3.00 V (VDD), ampp 0.00 to
-       2.32 V; VL 1.316 V and VH 1.593 V leave 736 / 727 mV of margin.
-       ``top`` bench at every corner (S6).
+       devices.
+     - ``window`` at ss_cold: margins 700 /
+       698 mV; ``top_dnl`` -0.012 /
+       stopped / -0.016 LSB (S6); the top run
+       at ss_cold stopped with "timestep too small" at 0.80 us (listed
+       open).
    * - R11
      - medium
      - Gate and inversion charge of the input pairs on the floating T bends
        INL.
-     - C_u raised to 500 fF (8 pF on T) to dilute the charge; the model's
+     - C_u = 2 pF (32 pF on T) and one-third pairs (F1); the model's
        input-charge term is not built yet.
-     - ``charge`` bench (both followers on T through 8 pF): 550 / 505 /
-       620 fC over the range, 99 / 88 / 111 fC of it not linear (tt /
-       ss_cold / ff_hot), against a budget of 10 fC. ``major``: INL 0.59 /
-       0.59 / 0.77 LSB (limit 1). Still open.
+     - ``major_inl``: stopped / 0.033 /
+       -0.072 LSB (limit 1; the run at tt stopped with
+       "timestep too small" at 9.55 us, listed open); the charge bench's
+       residue under F1.
    * - R12
      - medium
      - Every-code sweeps are the longest runs in CI.
-     - Two benches, each at tt, each run as five parts of about 52 codes in
-       parallel single-threaded ngspice processes (``benches/sweep.py``),
-       with a shared code between parts as a check; CLK as a sine without
-       breakpoints (a clock inside d_cosim stops the run, see the failure
-       notes); KLU and a 5 ns step limit.
-     - ``sweep_up`` and ``sweep_down`` at tt (fresh-clone CI run of commit
-       b2731cf): DNL -0.794 and -0.783 LSB (the step from code 0, where OUT
-       stays 4 mV above VSS), shared codes agree within 0.028 LSB, 19 to 23
-       min of CPU a part. CPU of each bench at one corner in section 2; the whole run
-       is over the plan's 30 minutes (listed as open).
+     - Two benches at tt, each as five parts run in parallel
+       (``benches/sweep.py``), a shared code between parts as a check, CLK as
+       a sine without breakpoints, KLU; 0.7 us a code.
+     - ``sweep_up_dnl`` -0.182 and ``sweep_down_dnl``
+       -0.224 LSB (limit 1).  Run time in section 5.
    * - S1
      - high
      - On wake the latch opens before the trigger is biased and can lock in
        ampn at code 16.
      - TRK rises 25 cycles after PD falls on wake; the trigger's divider
-       rests at VDD in power-down so an unbiased trigger reads "below VH",
-       which is no change for ampp.
-     - ``wake`` bench, wakes at codes 16 and 240 (rows ``wake_low_high``,
-       ``wake_high``): 0.174 / 0.603 us at tt.
+       rests at VDD in power-down.
+     - ``wake_low_high`` 0.258 / 0.276
+       / 0.239 us and ``wake_high``
+       0.634 / 0.697 / 0.594
+       us (limit 1).
    * - S2
      - high
      - TRK stays high through the hold, so droop can hand over in mid-hold.
-     - TRK is high for ten cycles only; CLK must run until then.
-     - ``droop`` bench at ff_hot: a 20 us hold at code 116 with ampn
-       selected; no latch change in any hold, droop 0.032 LSB worst
-       (code 248).
+     - TRK is high for ten cycles only.
+     - ``hold_latch_changes`` at ff_hot: 0;
+       ``hold_droop`` 0.010 LSB (limit 0.5).
    * - S3
      - high
      - Capacitance on T lowers the gain; no row limits it.
-     - C_u = 500 fF and C_term = C_u - 16 C_pT - C_pX (96 fF) compensate an
-       estimated 24.5 fF on T; rows ``midscale_error`` (code 128 within
-       0.5 LSB of 128/256 VDD) and ``fullscale_error`` (code 255 within
-       1 LSB).
-     - ``wake`` and ``top`` at every corner: code 128 is -2.56 / -2.20 /
-       -3.22 LSB off and code 255 -5.62 / -5.11 / -6.51 LSB (tt / ss_cold /
-       ff_hot). The ``charge`` bench shows why: 160 fF of follower input on T
-       against the 24.5 fF estimate. Open, listed with its attempt.
+     - Rows ``midscale_error`` and ``fullscale_error``; the gain repaired
+       under F1.
+     - Under F1.
    * - S4
      - high
      - Wake skips the update's full reset and idle cycle, so T can hold a
        wrong code.
      - On wake RST is held for three cycles after PD falls, one idle cycle,
        then the code.
-     - Icarus testbench checks the wake reset (at least two cycles) and the
-       idle cycle. ``wake`` compares the woken level with the LOADed one
-       (row ``wake_vs_load``): 0.185 LSB at code 16 at tt.
+     - Icarus testbench checks the wake reset and the idle cycle;
+       ``wake_vs_load`` 0.013 / 0.022 /
+       0.037 LSB (limit 0.25).
    * - S5
      - medium
      - The offset difference is measured at VDD/2, where no handover
        happens.
-     - The offset bench also measures at 0.44 VDD and 0.53 VDD, the
-       thresholds.
-     - Rows ``offset_difference_vl`` and ``offset_difference_vh``: 0.348 /
-       0.352 LSB at 3 sigma of 50 samples at tt.
+     - The offset bench also measures at 0.44 VDD and 0.53 VDD.
+     - ``offset_difference_vl`` / ``_vh``: 0.592 /
+       0.597 LSB at 3 sigma of 50 samples at tt.
    * - S6
      - medium
      - ampn's budget let codes 249 to 255 clip at ss_cold.
      - ampn tracks code 255 at every corner.
-     - ``top`` bench (codes 247 to 255) at every corner: DNL -0.230 /
-       -0.227 / -0.182 LSB, no reversal, so ampn tracks the top codes; code
-       255 carries the gain error of S3.
+     - ``top_dnl`` under R10, no reversal.
 
-2 Run time
+2 Second round, on the first cut
+================================
+
+The second reading of the first cut (every leaf at transistor level, the
+sequencer under d_cosim) gave findings F1 to F11.  The table keeps each one
+with the fix that was made and what its covering run gives now.  Unless a
+figure names another run, it is from the fresh-clone CI run of commit
+341501b (``signoff run signoff/robrail.toml``, schematic followers and
+trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - F1
+     - high
+     - Code 128 landed 2.2 to 3.2 LSB and code 255 5.1 to 6.5 LSB under
+       code/256 of VDD: the followers' inputs took about 160 fF from T, most
+       of it from the follower that is not driving.
+     - Input pairs cut to a third of their area (40 um2 a device, sized for
+       the offset budget); C_u raised to 2 pF with drivers scaled for 20 ns;
+       T's reset switch 10u/1u.  C_term = C_u - 16 C_pT - C_pX came out
+       negative on the extracted array (C_pT 132 fF, C_pX 71.2 fF), so the
+       smallest cap_cmim stands in (failure note 43).
+     - ``midscale_error`` (wake, code 128): -0.156 /
+       -0.060 / -0.312 LSB;
+       ``fullscale_error`` (top, code 255): -0.185 /
+       stopped / -0.330 LSB
+       (limits 0.5 and 1; the top run at ss_cold stopped with "timestep too
+       small", listed open).  ``charge`` bench (signoff sim of commit 11036e0,
+       schematic followers on an ideal 32 pF drive): straight-line
+       capacitance 79.1 / 80.0 / 83.5 fF (the array's C_pT takes their mean
+       of the earlier circuit, 80.6 fF), residue 40.6 / 33.4 / 48.3 fC
+       (0.10 / 0.09 / 0.11 LSB), over the plan's 30 fC (open).
+   * - F2
+     - high
+     - A code remembered the previous one: code 200 read -3.80, -4.07 and
+       -4.02 LSB after 0, 199 and 255 (0.27 LSB spread).
+     - HOLD, a sequencer output from the reset until the code has settled:
+       both output stages parked, each feedback input on VSS, then
+       precharged from a sampled copy of OUT (fbhold, select, both
+       followers).  The sweeps'
+       warm-up codes are gone.
+     - ``history_spread`` (codes 60 and 200 from 0, both neighbours and 255;
+       128 within each follower): 0.020 /
+       0.025 / 0.031 LSB
+       (limit 0.1).
+   * - F3
+     - high
+     - OUT dipped 1.0 to 1.9 V in every update's reset.  Once HOLD held it,
+       OUT still left the span of its old and new levels: at HOLD's release
+       it rang +3 / -5 LSB for 50 ns, and at the latch's change it dipped 9
+       LSB as the newly selected follower took over (handover bench on the
+       first HOLD circuit: 8.95 / 15.7 / 9.58 LSB; step bench 3.31 / 3.84 /
+       2.56 LSB, tt / ss_cold / ff_hot, signoff sim).
+     - HOLD (F2); the Miller capacitor's OUT end opens in HOLD (failure note
+       49).  The tails are no longer steered: a parked first stage drives its
+       mirror diode instead of x, so its mirror and tail keep their operating
+       points (note 57).  The enable's edge capacitors return the large
+       output gate's charge (50 fF on ampn, 19.5 fF on ampp, note 58); 10 fF
+       from ampn's enable to OUT takes back the park of the triode PMOS at the
+       top code (note 59).
+     - ``excursion_peak`` (handover windows): 1.88 /
+       2.29 / 4.14 LSB;
+       ``excursion_peak_step``: 1.91 /
+       2.23 / 1.54
+       LSB; sweeps at tt 2.43 up,
+       1.91 down (limit 2).  Impulse
+       1.60 / 1.22 /
+       4.93 nV s (limit 5).  What is over 2 LSB
+       is listed as open: the edge capacitors return a fixed charge while the
+       gate's charge follows the corner (note 60).
+   * - F4
+     - high
+     - The bias start-up figure divided a current by itself a little later,
+       so a bias without its start-up branch passed.
+     - The startup bench runs a second bias forced to its operating point and
+       compares each unit current, after an EN step and on a 10 us supply
+       ramp, with the forced one, bounded at 0.9 and 1.1.
+     - ``bias_startup``: 1.00 / 1.00 /
+       1.00.  The planted fault ``bias_no_startup``
+       (start-up branch removed) fails the row at every corner
+       (signoff's faults check passes: the row fails with the fault in place).
+   * - F5
+     - high
+     - Loop and offset benches used ideal 2 uA bias; a meas with no crossing
+       left a point out.
+     - Both benches take their bias from the bias cell; the loop bench
+       measures each follower at its range floor (code 1 for ampp), VL,
+       mid-scale, VH and its range top, and fails on a missing crossing.
+     - ``phase_margin_n`` / ``_p``: 78.7 /
+       81.7 deg at tt, 82.7 /
+       81.9 at ss_cold, 73.4 /
+       76.3 at ff_hot (row 55, block budget 60); at
+       the crossings in section 4.
+   * - F6
+     - medium/high
+     - At ff_hot ampp had no loop gain at codes 1 and 2; DNL 0 to 1 was
+       -0.89 LSB.  After the rail-side devices were doubled (note 39),
+       ff_hot on the extracted array still gave -0.623 LSB: code 0 2.8 mV
+       above VSS, codes 1 to 8 4.7 to 6.6 mV low.  Three parts: T itself
+       0.18 LSB under code/256 of VDD (the array's charge), ampp's xm2 at the
+       edge of saturation with its inputs at VSS (-3.8 mV systematic offset
+       at code 1), and a class-AB floor of 26 uA through the NMOS in triode
+       at code 0 (note 54).
+     - ampp's mirror degenerated by 5 kOhm on 320 um2 (xm2 0.15 V over
+       saturation at VSS), the floating pair's PMOS and its replica in
+       strong inversion (floor 8 uA at ff_hot with OUT at VSS); a bench of
+       codes 0 to 8 at every corner.
+     - ``bottom_dnl``: -0.182 / -0.152 /
+       -0.251 LSB (limit 0.5); ``bottom_error``:
+       -0.144 / -0.102 /
+       -0.221 LSB (limit 1).  ampp's loop gain at code 1
+       (loop bench): 34.1 / 37.2 /
+       27.9 dB against the block budget of 40 dB (open).
+   * - F7
+     - medium
+     - The wake figure compared OUT with its own later level after a 2 us
+       sleep.
+     - The locked row reads against 128/256 of VDD; the sleep before the
+       wake is long enough for the power-down operating point.
+     - ``wake_time``: 0.297 / 0.324 /
+       0.284 us (limit 1).
+   * - F8
+     - medium
+     - rshunt = 1e12 added a resistor at every node of the macro decks.
+     - A minimum tie on every node that power-down leaves between open
+       devices, in its cell (note 51); no deck sets rshunt.  One tie, on the
+       trigger's tail, made a 96 uA path in sleep with the first-stage tie
+       and was taken out (note 53).
+     - Every bench of this run, and every crossing run in section 4,
+       finds its operating point without rshunt (``grep rshunt`` over
+       ``benches/`` finds only the comments that say so); ``sleep_current``
+       at ff_hot 0.198 uA (limit 2).
+   * - F9
+     - medium
+     - A synthesised decode of RST, the code and TRK from a binary state can
+       pulse RST between states.
+     - Every sequencer output, HOLD included, leaves a flop (rtl/robrail_seq.sv).
+     - The Icarus testbench (``make test-rtl``) checks HOLD's timing against
+       the other outputs (686 checks pass).  The gate-level run of the routed
+       sequencer is not built yet (open, with the flow rows).
+   * - F10
+     - medium
+     - CI took 56 minutes on 8 cores; an update cost about 20 s of CPU.
+     - chgtol 5e-14 (a third fewer iterations), handover windows of eleven
+       codes around the handover codes, sweeps at 0.7 us a code ("Run time of
+       the whole-macro benches").
+     - This run: 42 minutes 9 s on 8 cores, 318 CPU minutes in all
+       (section 5).  The CPU is over the budget of about 200 minutes (open).
+   * - F11
+     - medium
+     - The kit resistor model warned 'voltage is greater than specified by
+       vmax' at ss_cold.
+     - In the block benches the warnings came from the first Newton iterate
+       of the operating point (noopiter, note 38) and, in the window bench,
+       from the DC sweep's first point at Vin = 0 (the sweep now runs down
+       from VDD); in the macro decks from the divider's floating nodes
+       (note 51).
+     - ``make check-warnings`` after the sign-off: four of the 50 offset samples at tt warn during the gmin stepping of their operating point, for ampn's nulling resistor, and the check reads them as the listed miss vmax_warnings; no other log of the run warns.
+
+3 Reading of the revised plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - P1
+     - high
+     - In HOLD each pair switches fully once the code reaches T, and the
+       first-stage nodes pull the floating OUT by 53 to 97 mV.
+     - The output stages park one cycle before the plates move and the
+       Miller capacitor's OUT end opens in HOLD (note 49).  The plan's tail
+       steering into a dummy drain was built and then replaced: a steered
+       stage lost its operating point and rang OUT at every release (note
+       57), so a parked first stage now drives its own mirror diode.
+     - Excursion rows under F3.
+   * - P2
+     - high
+     - Reconnecting a feedback input from VSS takes its gate charge from OUT.
+     - Each feedback input is precharged after the release from a copy of OUT
+       sampled on a capacitor when HOLD rises (fbhold).
+     - Excursion rows under F3, and over every step of the sweeps at tt.
+   * - P3
+     - high
+     - C_u capped at 1 pF could not hold C_term positive once the drawn T
+       route adds its capacitance.
+     - C_u = 2 pF, drivers scaled with it; the extracted C_pT is 132 fF, over
+       the plan's 110 fF, so C_term is still negative and a 2 fF stand-in is
+       drawn (note 43).
+     - ``fullscale_error`` on the extracted array, under F1; code 255 sits
+       about 0.09 LSB low from the missing termination alone (schematic
+       estimate from the extracted capacitances).
+   * - P4
+     - medium
+     - Code 128 lies inside the hysteresis band, so its history spread holds
+       the offset difference.
+     - The history bench judges 128 within each follower: from 0 and 127 on
+       ampp, from 255 and 129 on ampn.
+     - ``history_spread`` under F2; the 128 spreads alone are
+       0.008 (ampp) and 0.010
+       (ampn) LSB at tt.
+
+4 Crossings of the ranges
+=========================
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow (``make crossings``: ``signoff sim
+benches/crossings/crossings.toml``, one thread a run, two runs at once,
+schematic followers and trigger, on commit 11036e0).  The loop gain is the
+lowest over each follower's measured inputs, always at the end of its range
+(ampp at code 1, ampn at its top); the offset difference is the systematic
+one (nominal devices); the window margins are those of the locked rows; the
+last column is the charge bench's straight-line capacitance and residue over
+codes 0 to 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conditions
+     - Phase margin n / p (deg)
+     - Lowest loop gain n / p (dB)
+     - Offset difference at VL / VH (LSB)
+     - Window margin low / high (mV)
+     - bias_ratio
+     - C_linear (fF) / residue (fC)
+   * - ff_hot_3v0
+     - ff, 3.0 V, 125 C, rppd and cap_cmim bcs
+     - 71.0 / 71.1
+     - 16.9 / 26.4
+     - 0.069 / 0.077
+     - 966 / 968
+     - 1.000
+     - 97.7 / 32.5
+   * - ss_cold_3v6
+     - ss, 3.6 V, -40 C, wcs
+     - 84.8 / 81.9
+     - 32.3 / 38.5
+     - -0.014 / -0.011
+     - 948 / 954
+     - 1.000
+     - 69.6 / 44.2
+   * - sf_cold
+     - sf, 3.0 V, -40 C
+     - 78.9 / 81.1
+     - 30.5 / 34.3
+     - -0.008 / -0.003
+     - 702 / 743
+     - 1.000
+     - 80.8 / 35.0
+   * - sf_hot
+     - sf, 3.0 V, 125 C
+     - 77.1 / 76.7
+     - 22.3 / 24.5
+     - 0.008 / 0.018
+     - 934 / 978
+     - 1.000
+     - 94.0 / 33.1
+   * - fs_cold
+     - fs, 3.0 V, -40 C
+     - 77.6 / 81.0
+     - 27.4 / 36.8
+     - 0.004 / 0.010
+     - 751 / 693
+     - 1.000
+     - 81.8 / 33.6
+   * - fs_hot
+     - fs, 3.0 V, 125 C
+     - 76.3 / 75.3
+     - 15.8 / 29.4
+     - 0.020 / 0.024
+     - 1004 / 913
+     - 1.000
+     - 94.6 / 31.0
+   * - ss_cold_fastpass
+     - ss, 3.0 V, -40 C, rppd and cap_cmim bcs
+     - 72.5 / 78.1
+     - 27.7 / 35.4
+     - -0.017 / -0.012
+     - 667 / 649
+     - 1.000
+     - 86.4 / 31.8
+   * - ff_hot_slowpass
+     - ff, 3.6 V, 125 C, rppd and cap_cmim wcs
+     - 82.7 / 83.5
+     - 25.8 / 30.0
+     - 0.041 / 0.041
+     - stopped (timestep too small at 8.09 us, the VH decision)
+     - 1.000
+     - 75.1 / 50.1
+
+Where it ran, every crossing keeps phase margin over 71 deg, the window
+margins over 640 mV, the systematic offset difference under 0.08 LSB and the
+start-up ratio at 1.000.  One run stopped: the window bench at
+ff_hot_slowpass ended with "timestep too small" (named node vdd) at 8.09 us,
+at the trigger's decision on VH, a block bench without the sequencer, so the
+convergence weak spot of the trigger and latch at their decision (section 5,
+and "Run time of the whole-macro benches", lever f) is in the analog cells
+themselves.  It is listed in ``signoff/pending`` (``crossing_window``).  An
+earlier run of the same benches, before the power-down ties replaced rshunt,
+had stopped in the window bench at sf_cold and ss_cold_fastpass; both run
+through now.
+
+Three figures miss a block budget, not a row: ampp's loop gain at code 1 is
+26.4 dB at ff_hot_3v0 and 24.5 dB at sf_hot (budget 40 dB at ff_hot); the
+charge residue is 31 to 50 fC, over the budget of 30 fC at every crossing;
+and one run, loop at sf_cold, logs the kit resistor model's vmax warning for
+both followers' degeneration and nulling resistors during the gmin stepping
+of its operating point, before it converges.  All three are listed in
+``signoff/pending`` (``budget_loop_gain_bottom``, ``budget_charge_residue``,
+``crossing_vmax``).
+
+5 Run time
 ==========
 
-The table is from the fresh-clone ``bash .ci/run`` of commit b2731cf on 8
-cores, which took 56 minutes (3385 s) in all. Every deck runs at
-``reltol = 1e-4`` with trtol = 1, which ngspice sets whenever XSPICE devices
-are present. ``signoff run`` kept eight benches going at once, and each sweep
-bench ran its five parts at once, so up to 16 ngspice processes shared the 8
-cores for about 40 minutes. The wall time of a run (from its deck's file
-times) is therefore up to twice its CPU time; the sweeps' CPU time is each
-part's own, printed by ``benches/sweep.py``. The benches not listed (loop,
-startup, offset, window, step) take a minute or less at a corner. The CPU of
-every bench on a later circuit, the levers tried and the whole CI's estimate
-are in "Run time of the whole-macro benches".
+The fresh-clone CI run of commit 341501b on 8 cores with an empty HOME
+took 42 minutes 9 s and 318 CPU minutes in all (user plus system of
+``/usr/bin/time -v`` around ``bash .ci/run``).  The table gives each bench's
+wall time at each corner in that run, from its deck's file times; up to
+eight benches and the ten sweep parts shared the 8 cores, so a wall time is
+at least its CPU time and up to about twice it.  The CPU of every bench on
+one core, the levers tried and their figures are in "Run time of the
+whole-macro benches".
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time
-     - At one corner in the CI run
-   * - handover
-     - 82 us
-     - 41 to 42 min wall (about 35 min of CPU, read from the process list in an earlier whole run)
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+   * - sweep_up
+     - 31.2
+     - 
+     - 
+   * - sweep_down
+     - 30.9
+     - 
+     - 
    * - carry
-     - 58 us
-     - 17 to 19 min wall
-   * - sweep_up, sweep_down
-     - 5 parts of 53 to 55 us each
-     - 39 and 38 min wall; 18.7 to 22.9 min of CPU a part, 105 and 104 min
-       of CPU a sweep
+     - 23.8
+     - 23.9
+     - 24.1
+   * - history
+     - 13.0
+     - 12.2
+     - 11.1
    * - major
-     - 17 us
-     - 13 to 14 min wall
-   * - droop (ff_hot)
-     - 88 us
-     - 13 min wall
-   * - powerup, powerup_b (tt)
-     - 56 us
-     - 11 and 10 min wall
+     - 6.9
+     - 11.1
+     - 10.8
    * - supply
-     - 16 us
-     - 4 (tt) and 9 (ff_hot) min wall
+     - 8.7
+     - 
+     - 9.0
+   * - droop
+     - 
+     - 
+     - 7.9
+   * - handover
+     - 6.5
+     - 6.7
+     - 6.8
    * - top
-     - 9.6 us
-     - 7 to 8 min wall
+     - 6.5
+     - 1.3
+     - 6.5
+   * - bottom
+     - 5.3
+     - 5.3
+     - 5.4
+   * - powerup
+     - 4.2
+     - 
+     - 
+   * - powerup_b
+     - 4.1
+     - 
+     - 
    * - wake
-     - 24 us
-     - 4 min wall
+     - 2.8
+     - 3.3
+     - 2.9
+   * - step
+     - 1.4
+     - 1.5
+     - 1.7
+   * - window
+     - 
+     - 1.3
+     - 
+   * - offset
+     - 0.5
+     - 
+     - 
+   * - startup
+     - 0.2
+     - 0.2
+     - 0.2
+   * - loop
+     - 0.0
+     - 0.1
+     - 0.0
+
+The CPU total is over the budget of about 200 CPU minutes (CI's machine may
+have 2 cores and CI has 120 minutes), and is listed in ``signoff/pending``
+(``budget_run_time``) with its attempts.
+
+6 Open
+======
+
+What is not met, not built or over a block budget is in ``signoff/pending``,
+each with its best figure and the attempts made.

@@ -532,12 +532,13 @@ of load noise.
 
 An update now costs about 15 s of CPU in the sweeps (7,993 s for 530
 updates) and 17 to 24 s in the other benches.  The whole CI run's CPU, from
-the fresh-clone run of commit {ci:commit}, is {ci:cpu} minutes; its wall time
-on 8 cores was {ci:wall}.
+the fresh-clone run of commit 341501b, is 318 minutes; its wall time
+on 8 cores was 42 minutes 9 s.
 
 Lever f, chgtol 1e-13 again after the power-down ties (commit 5d66aaa, a copy
 of the tree): step at tt 76 s against 96 s, bottom at ff_hot 162 s against
-178 s, the same figures within 0.001 LSB; handover at ss_cold ran through,
+178 s, bottom's levels within 0.001 LSB and the step's settling times within
+0.3%; handover at ss_cold ran through,
 but handover at tt stopped with "timestep too small" at 6.002 us and at
 ff_hot at 6.760 us, both at the trigger's decision in the handover update,
 where, at tt, a CLK crossing fell in the failing step.  The stop moves with the step

@@ -106,5 +106,5 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Crossings
 
-61. **The window bench stopped at ff_hot_slowpass.** With the followers of entries 54 to 59, the window bench at ff, 3.6 V, 125 C with slow rppd and cap_cmim ended with "timestep too small" (named node vdd) at 8.09 us, at the trigger's decision on VH (make crossings); the earlier followers had run through there, and the bench has no sequencer, so the weak spot at the decision is in the trigger, latch and followers themselves, as in the chgtol 1e-13 stops of entry 48. Fix: none yet; listed open.
+61. **The window bench stopped at ff_hot_slowpass.** With the followers of entries 54 to 59, the window bench at ff, 3.6 V, 125 C with slow rppd and cap_cmim ended with "timestep too small" (named node vdd) at 8.09 us, at the trigger's decision on VH (make crossings); the earlier followers had run through there, and the bench has no sequencer, so the weak spot at the decision is in the trigger, latch and followers themselves, as in the chgtol 1e-13 stops of entry 48. The fresh-clone CI run of commit 7cb9f71 met it twice more at the default settings: major at tt (9.548 us, the LOAD of 136 after 120, which hands over) and top at ss_cold (0.803 us, during its first update, to code 247 from power-on). Fix: none yet; listed open.
 62. **The loop bench warned of the resistor model's range at sf_cold.** Both followers' degeneration and nulling resistors log 'voltage is greater than specified by vmax' during the gmin stepping of the operating point, before it converges, although the bench starts from gmin stepping (noopiter, entry 38). Four of the 50 offset samples of the sign-off warn the same way, for ampn's nulling resistor (make check-warnings lists them). Fix: none yet; listed open.

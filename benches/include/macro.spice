@@ -25,7 +25,7 @@ Cload out 0 5p
 * reltol = 1e-4: with the default the solver stopped sweeps and handover with
 * "timestep too small".  convstep, convabsstep: the CLK bridge no longer limits
 * its input's step per Newton iteration (a quarter of all iterations, same
-* points and figures).  No rshunt: every node that power-down leaves between
+* points and figures).  No option adds elements: every node that power-down leaves between
 * devices that are all off has a tie in its cell.  chgtol = 5e-14: the
 * truncation-error test takes reltol * max(|q|, chgtol) as a charge's
 * tolerance, so reltol = 1e-4 with the default chgtol of 1e-14 had cut that

@@ -496,7 +496,16 @@ ff_hot_slowpass ended with "timestep too small" (named node vdd) at 8.09 us,
 at the trigger's decision on VH, a block bench without the sequencer, so the
 convergence weak spot of the trigger and latch at their decision (section 5,
 and "Run time of the whole-macro benches", lever f) is in the analog cells
-themselves.  It is listed in ``signoff/pending`` (``crossing_window``).  An
+themselves.  It is listed in ``signoff/pending`` (``crossing_window``).
+With ``set ngdebug`` every node is NaN at the stop: one Newton iteration at
+the decision leaves the solution NaN and every retry fails from it.  In 16
+hand runs of that deck with the step placement moved, 4 stop with the
+committed options and 13 with chgtol 1e-13; none stops with the trigger's and
+select's transistors replaced by level-1 stand-ins, while ideal resistors
+change nothing, so the NaN comes from the kit's MOS model at the trigger's
+slow decision (failure note 63).  A 5 fF capacitor on the trigger's
+starved-inverter output only moved the stop, from ff_hot_slowpass to fs_cold,
+and is not committed.  An
 earlier run of the same benches, before the power-down ties replaced rshunt,
 had stopped in the window bench at sf_cold and ss_cold_fastpass; both run
 through now.
@@ -610,4 +619,7 @@ have 2 cores and CI has 120 minutes), and is listed in ``signoff/pending``
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,
-each with its best figure and the attempts made.
+each with its best figure and the attempts made.  The three rows not measured
+(major_inl at tt, fullscale_error and top_dnl at ss_cold) and the window's
+crossing all stop at the NaN of section 4; it also holds back chgtol 1e-13,
+the run-time lever that is left (13% on the step bench).

@@ -545,3 +545,52 @@ where, at tt, a CLK crossing fell in the failing step.  The stop moves with the 
 placement: the tt deck run by hand with 1e-6 Ohm in place of VDD's 0.5 Ohm
 source resistance ran through the same point, and with every supply ideal it
 stopped 23 ns later.  Not committed.
+
+7 Where an update's points go
+=============================
+
+The step bench at tt was run by hand from its signoff sim folder (a copy of
+commit 972b521 with 5 fF on the trigger's starved-inverter output and
+chgtol 1e-13, one thread, otherwise idle machine), saving HOLD, RST, TRK, B7,
+PD and SELN inside the macro.  The table counts the accepted points from each
+3.3 V edge to the next in the second update (the full-scale step up at
+2.0 us); the first 5 ns after an edge hold 40 to 120 of them, and the rest are
+steps of about 1 ns while T and OUT settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Points to the next edge
+     - In the first 5 ns
+   * - HOLD rises (park)
+     - 94
+     - 52
+   * - RST rises, B to 0 (reset)
+     - 94
+     - 42
+   * - RST falls (idle)
+     - 75
+     - 41
+   * - B to the code (apply)
+     - 124
+     - 68
+   * - HOLD falls (release)
+     - 179
+     - 51
+   * - TRK rises, SELN changes 1 ns later
+     - 222
+     - 119
+   * - TRK falls, then idle to the next update
+     - 434
+     - 52
+
+The run took 56.0 s of CPU for 3,740 points; at chgtol 5e-14 the same deck
+took 64.6 s for 4,417 points, at 2e-13 it stopped at 2.288 us ("timestep too
+small", node vdd), and at 1e-12 it took 34.6 s.  Of the 434 points after
+TRK's fall about 300 are the 1.5 us of idle at the 5 ns step limit, which the
+sweeps do not have.  Without the idle an update holds about 800 points, and
+the largest share, TRK's rise with the latch's change, is about a quarter;
+merging two edges removes one cluster and its settling, about 10%.  chgtol 1e-13 is not committed: on the window
+bench it raises the stops at the trigger's decision from 4 to 13 of 16 runs
+(failure note 63).

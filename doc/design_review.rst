@@ -505,7 +505,8 @@ select's transistors replaced by level-1 stand-ins, while ideal resistors
 change nothing, so the NaN comes from the kit's MOS model at the trigger's
 slow decision (failure note 63).  A 5 fF capacitor on the trigger's
 starved-inverter output only moved the stop, from ff_hot_slowpass to fs_cold,
-and is not committed.  An
+and a starved Schmitt gate in place of that inverter did not help; neither is
+committed.  An
 earlier run of the same benches, before the power-down ties replaced rshunt,
 had stopped in the window bench at sf_cold and ss_cold_fastpass; both run
 through now.

@@ -406,7 +406,9 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
 Each block's shortest bench ran once at the crossings that the
 specification's ranges allow (``make crossings``: ``signoff sim
 benches/crossings/crossings.toml``, one thread a run, two runs at once,
-schematic followers and trigger, on commit 11036e0).  The loop gain is the
+schematic followers and trigger, on commit 11036e0; the window column again
+after the trigger's output stage changed, signoff sim of each crossing on a copy
+of commit 1db2d31 with the change of failure note 64).  The loop gain is the
 lowest over each follower's measured inputs, always at the end of its range
 (ampp at code 1, ampn at its top); the offset difference is the systematic
 one (nominal devices); the window margins are those of the locked rows; the
@@ -429,7 +431,7 @@ codes 0 to 255.
      - 71.0 / 71.1
      - 16.9 / 26.4
      - 0.069 / 0.077
-     - 966 / 968
+     - stopped (timestep too small at 8.08 us, the VH decision)
      - 1.000
      - 97.7 / 32.5
    * - ss_cold_3v6
@@ -445,7 +447,7 @@ codes 0 to 255.
      - 78.9 / 81.1
      - 30.5 / 34.3
      - -0.008 / -0.003
-     - 702 / 743
+     - stopped (timestep too small at 8.08 us, the VH decision)
      - 1.000
      - 80.8 / 35.0
    * - sf_hot
@@ -485,31 +487,32 @@ codes 0 to 255.
      - 82.7 / 83.5
      - 25.8 / 30.0
      - 0.041 / 0.041
-     - stopped (timestep too small at 8.09 us, the VH decision)
+     - 1242 / 1317
      - 1.000
      - 75.1 / 50.1
 
 Where it ran, every crossing keeps phase margin over 71 deg, the window
 margins over 640 mV, the systematic offset difference under 0.08 LSB and the
-start-up ratio at 1.000.  One run stopped: the window bench at
-ff_hot_slowpass ended with "timestep too small" (named node vdd) at 8.09 us,
-at the trigger's decision on VH, a block bench without the sequencer, so the
-convergence weak spot of the trigger and latch at their decision (section 5,
-and "Run time of the whole-macro benches", lever f) is in the analog cells
-themselves.  It is listed in ``signoff/pending`` (``crossing_window``).
-With ``set ngdebug`` every node is NaN at the stop: one Newton iteration at
-the decision leaves the solution NaN and every retry fails from it.  In 16
-hand runs of that deck with the step placement moved, 4 stop with the
-committed options and 13 with chgtol 1e-13; none stops with the trigger's and
-select's transistors replaced by level-1 stand-ins, while ideal resistors
-change nothing, so the NaN comes from the kit's MOS model at the trigger's
-slow decision (failure note 63).  A 5 fF capacitor on the trigger's
-starved-inverter output only moved the stop, from ff_hot_slowpass to fs_cold,
-and a starved Schmitt gate in place of that inverter did not help; neither is
-committed.  An
-earlier run of the same benches, before the power-down ties replaced rshunt,
-had stopped in the window bench at sf_cold and ss_cold_fastpass; both run
-through now.
+start-up ratio at 1.000.  The window bench stopped at ff_hot_3v0 and sf_cold
+with "timestep too small" (named node vdd) at the trigger's decision on VH; on
+the trigger before that change it had run there and stopped at
+ff_hot_slowpass instead.  With ``set ngdebug`` every node is NaN at such a
+stop: one Newton iteration at the decision leaves the solution NaN and every
+retry fails from it.  A copy of the kit's MOS model compiled with a print of
+every terminal voltage over 10 V shows the iterates that lead there: at the
+decision they reach hundreds of volts, first on the series node of the
+trigger's output NOR, which only leakage held, then kilovolts in select's
+gates.  The kit's model through OSDI has no limiting of a Newton step, which
+SPICE's own MOS models have, so a node that switches hard from rest within
+one time step takes an iterate far past the rails (failure notes 63 and 64).
+Swapping the NOR's series devices, so that the power-down input's device sits
+at VDD and holds that node, took the stops of 16 window runs with the step
+placement moved from 4 to 0 at ff_hot_slowpass and from 4 to 1 at tt, and
+ran major at tt and top at ss_cold through; the stops at other step
+placements remain, and are listed in ``signoff/pending``
+(``crossing_window``).  An earlier run of the same benches, before the
+power-down ties replaced rshunt, had stopped in the window bench at sf_cold
+and ss_cold_fastpass.
 
 Three figures miss a block budget, not a row: ampp's loop gain at code 1 is
 26.4 dB at ff_hot_3v0 and 24.5 dB at sf_hot (budget 40 dB at ff_hot); the
@@ -620,7 +623,6 @@ have 2 cores and CI has 120 minutes), and is listed in ``signoff/pending``
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,
-each with its best figure and the attempts made.  The three rows not measured
-(major_inl at tt, fullscale_error and top_dnl at ss_cold) and the window's
-crossing all stop at the NaN of section 4; it also holds back chgtol 1e-13,
-the run-time lever that is left (13% on the step bench).
+each with its best figure and the attempts made.  The stops at the trigger's
+decision (section 4) hold back chgtol 1e-13, the run-time lever that is left
+(13% on the step bench).

@@ -111,4 +111,5 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Convergence at the trigger's decision
 
-63. **The stops at the trigger's decision are NaN in every node.** With `set ngdebug` the stopped window run at ff_hot_slowpass logs "non-convergence, node vdd is nan" at each retry: one Newton iteration at the decision leaves the solution NaN, and every retry from it fails down to 1e-20 s, so the node that ngspice names is only the first one that it tests. Measured on the window bench at ff_hot_slowpass (its transient alone, hand copies of the signoff sim deck, 16 runs each with the step limit from 10 ns down to 8.05 ns to move the step placement): 4 of 16 runs stop with the committed options and 13 of 16 with chgtol = 1e-13. From those 13, with the trigger's and select's transistors replaced by level-1 stand-ins none stops, with the trigger's alone 3, with select's alone 2, with the bias cell's and the followers' 3; with every kit resistor ideal the count did not change, nor with the model's induced-gate-noise switch off (copy of the kit's model files, the same 13 stop times), itl4 = 50, gmin = 1e-10 or larger pivot tolerances. So the NaN comes from the kit's MOS model (PSP through OSDI), most likely in the trigger and select, whose gates pass slowly through their switching points at the decision (any stand-in also moves the step placement, which alone changes the count); which device and which bias was not found. A 5 fF capacitor on the trigger's starved-inverter output moved the stops rather than removing them (ff_hot_slowpass 4 to 0 of 16, fs_cold 3 to 5 of 16), so it is not a fix; with it, major at tt, top at ss_cold and the window at ff_hot_slowpass ran through (figures in the open items). A starved CMOS Schmitt gate in place of the starved inverter, so that the trigger's output stages switch fast, did not help either (4 of 16 with the committed options, 3 of 16 at chgtol 1e-13). Fix: none yet; the next step is to bisect the trigger's and select's devices with stand-ins until one device is left, and to reduce the deck to that device and its drive.
+63. **The stops at the trigger's decision are NaN in every node.** With `set ngdebug` the stopped window run at ff_hot_slowpass logs "non-convergence, node vdd is nan" at each retry: one Newton iteration at the decision leaves the solution NaN, and every retry from it fails down to 1e-20 s, so the node that ngspice names is only the first one that it tests. Measured on the window bench at ff_hot_slowpass (its transient alone, hand copies of the signoff sim deck, 16 runs each with the step limit from 10 ns down to 8.05 ns to move the step placement): 4 of 16 runs stop with the committed options and 13 of 16 with chgtol = 1e-13. From those 13, with the trigger's and select's transistors replaced by level-1 stand-ins none stops, with the trigger's alone 3, with select's alone 2, with the bias cell's and the followers' 3; with every kit resistor ideal the count did not change, nor with the model's induced-gate-noise switch off (copy of the kit's model files, the same 13 stop times), itl4 = 50, gmin = 1e-10 or larger pivot tolerances. So the NaN comes from the kit's MOS model (PSP through OSDI), most likely in the trigger and select, whose gates pass slowly through their switching points at the decision (any stand-in also moves the step placement, which alone changes the count); which device and which bias was not found. A 5 fF capacitor on the trigger's starved-inverter output moved the stops rather than removing them (ff_hot_slowpass 4 to 0 of 16, fs_cold 3 to 5 of 16), so it is not a fix; with it, major at tt, top at ss_cold and the window at ff_hot_slowpass ran through (figures in the open items). A starved CMOS Schmitt gate in place of the starved inverter, so that the trigger's output stages switch fast, did not help either (4 of 16 with the committed options, 3 of 16 at chgtol 1e-13). Fix: entry 64.
+64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.

@@ -38,7 +38,7 @@ ss_cold / ff_hot.
        112 at ss_cold, 137 /
        113 at ff_hot), at most one latch change an
        update, no reversal; ``handover_dnl`` 0.007 /
-       -0.011 / 0.084 LSB.
+       -0.011 / 0.078 LSB (CI run of commit 419a0e5).
    * - R2
      - high
      - Offset sigma of 2.2 mV a follower leaves 3.5% margin on the 0.75 LSB
@@ -121,18 +121,18 @@ ss_cold / ff_hot.
        devices.
      - ``window`` at ss_cold: margins 700 /
        698 mV; ``top_dnl`` -0.012 /
-       stopped / -0.016 LSB (S6); the top run
-       at ss_cold stopped with "timestep too small" at 0.80 us (listed
-       open).
+       -0.014 / -0.016 LSB (S6; CI run of commit 419a0e5, after the
+       trigger's output NOR of failure note 64 let the top run at ss_cold
+       through).
    * - R11
      - medium
      - Gate and inversion charge of the input pairs on the floating T bends
        INL.
      - C_u = 2 pF (32 pF on T) and one-third pairs (F1); the model's
        input-charge term is not built yet.
-     - ``major_inl``: stopped / 0.033 /
-       -0.072 LSB (limit 1; the run at tt stopped with
-       "timestep too small" at 9.55 us, listed open); the charge bench's
+     - ``major_inl``: 0.043 / 0.033 /
+       -0.073 LSB (limit 1; CI run of commit 419a0e5, the first in which the
+       run at tt went through, failure note 64); the charge bench's
        residue under F1.
    * - R12
      - medium
@@ -218,9 +218,8 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
      - ``midscale_error`` (wake, code 128): -0.156 /
        -0.060 / -0.312 LSB;
        ``fullscale_error`` (top, code 255): -0.185 /
-       stopped / -0.330 LSB
-       (limits 0.5 and 1; the top run at ss_cold stopped with "timestep too
-       small", listed open).  ``charge`` bench (signoff sim of commit 11036e0,
+       -0.062 / -0.330 LSB
+       (limits 0.5 and 1; CI run of commit 419a0e5).  ``charge`` bench (signoff sim of commit 11036e0,
        schematic followers on an ideal 32 pF drive): straight-line
        capacitance 79.1 / 80.0 / 83.5 fF (the array's C_pT takes their mean
        of the earlier circuit, 80.6 fF), residue 40.6 / 33.4 / 48.3 fC
@@ -260,7 +259,7 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        LSB; sweeps at tt 2.43 up,
        1.91 down (limit 2).  Impulse
        1.60 / 1.22 /
-       4.93 nV s (limit 5).  What is over 2 LSB
+       4.93 nV s (limit 5; 4.88 at ff_hot in the CI run of commit 419a0e5).  What is over 2 LSB
        is listed as open: the edge capacitors return a fixed charge while the
        gate's charge follows the corner (note 60).
    * - F4
@@ -340,7 +339,7 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        codes around the handover codes, sweeps at 0.7 us a code ("Run time of
        the whole-macro benches").
      - This run: 42 minutes 9 s on 8 cores, 318 CPU minutes in all
-       (section 5).  The CPU is over the budget of about 200 minutes (open).
+       (section 5); the run of commit 419a0e5, 37 minutes 59 s and 284.  The CPU is over the budget of about 200 minutes (open).
    * - F11
      - medium
      - The kit resistor model warned 'voltage is greater than specified by
@@ -615,9 +614,12 @@ whole-macro benches".
      - 0.1
      - 0.0
 
-The CPU total is over the budget of about 200 CPU minutes (CI's machine may
-have 2 cores and CI has 120 minutes), and is listed in ``signoff/pending``
-(``budget_run_time``) with its attempts.
+The fresh-clone CI run of commit 419a0e5, after the trigger's output NOR of
+failure note 64, took 37 minutes 59 s and 284 CPU minutes (user 16,964 s,
+system 57 s), with no run stopped.  Its bench files were not timed one by
+one.  The CPU total is over the budget of about 200 CPU minutes (CI's machine
+may have 2 cores and CI has 120 minutes), and is listed in
+``signoff/pending`` (``budget_run_time``) with its attempts.
 
 6 Open
 ======

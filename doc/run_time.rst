@@ -594,3 +594,9 @@ the largest share, TRK's rise with the latch's change, is about a quarter;
 merging two edges removes one cluster and its settling, about 10%.  chgtol 1e-13 is not committed: on the window
 bench it raises the stops at the trigger's decision from 4 to 13 of 16 runs
 (failure note 63).
+
+The fresh-clone CI run of commit 419a0e5, after the trigger's output NOR of
+failure note 64 and with chgtol still 5e-14, took 37 minutes 59 s on 8 cores
+and 284 CPU minutes (user 16,964 s, system 57 s), against 42 minutes 9 s and
+318 minutes for commit 341501b; no run stopped in it.  The benches were not
+timed one by one in that run, so where the 34 minutes went was not measured.

@@ -59,6 +59,6 @@ xo1p n4   n3   VDD  VDD sg13_hv_pmos w=0.6u l=0.4u      $ 2x the NMOS for equal 
 xo2a UP   n4   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u    $ NOR(n4, PD)
 xo2b UP   PD   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u     $ as xo2a
 xo2d o2   PD   VDD  VDD sg13_hv_pmos w=2u l=0.4u        $ series pair, 4x the NMOS for equal edges; PD's device at the rail holds o2 at VDD
-xo2c UP   n4   o2   VDD sg13_hv_pmos w=2u l=0.4u        $ as xo2d; the deciding input next to UP, so o2 never floats (failure notes)
+xo2c UP   n4   o2   VDD sg13_hv_pmos w=2u l=0.4u        $ as xo2d; the deciding input next to UP, so o2 never floats (failure note 64)
 
 .ends

@@ -551,7 +551,8 @@ stopped 23 ns later.  Not committed.
 
 The step bench at tt was run by hand from its signoff sim folder (a copy of
 commit 972b521 with 5 fF on the trigger's starved-inverter output and
-chgtol 1e-13, one thread, otherwise idle machine), saving HOLD, RST, TRK, B7,
+chgtol 1e-13, schematic leaves and the extracted array, one thread, otherwise
+idle machine), saving HOLD, RST, TRK, B7,
 PD and SELN inside the macro.  The table counts the accepted points from each
 3.3 V edge to the next in the second update (the full-scale step up at
 2.0 us); the first 5 ns after an edge hold 40 to 120 of them, and the rest are
@@ -599,4 +600,9 @@ The fresh-clone CI run of commit 419a0e5, after the trigger's output NOR of
 failure note 64 and with chgtol still 5e-14, took 37 minutes 59 s on 8 cores
 and 284 CPU minutes (user 16,964 s, system 57 s), against 42 minutes 9 s and
 318 minutes for commit 341501b; no run stopped in it.  The benches were not
-timed one by one in that run, so where the 34 minutes went was not measured.
+timed one by one in that run, so where its 284 CPU minutes went was not
+measured.  The last fresh-clone CI run, of commit c4da293 (documents and open
+items only after 419a0e5), took 36 minutes 16 s and
+270 CPU minutes (user 16,123 s, system 51 s), with the same verdicts.  Both
+are over the budget of about 200 CPU minutes, which stays open in
+``signoff/pending`` (``budget_run_time``).

@@ -106,12 +106,12 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Crossings
 
-61. **The window bench stopped at ff_hot_slowpass.** With the followers of entries 54 to 59, the window bench at ff, 3.6 V, 125 C with slow rppd and cap_cmim ended with "timestep too small" (named node vdd) at 8.09 us, at the trigger's decision on VH (make crossings); the earlier followers had run through there, and the bench has no sequencer, so the weak spot at the decision is in the trigger, latch and followers themselves, as in the chgtol 1e-13 stops of entry 48. The fresh-clone CI run of commit 7cb9f71 met it twice more at the default settings: major at tt (9.548 us, the LOAD of 136 after 120, which hands over) and top at ss_cold (0.803 us, during its first update, to code 247 from power-on). Fix: none yet; listed open.
+61. **The window bench stopped at ff_hot_slowpass.** With the followers of entries 54 to 59, the window bench at ff, 3.6 V, 125 C with slow rppd and cap_cmim ended with "timestep too small" (named node vdd) at 8.09 us, at the trigger's decision on VH (make crossings); the earlier followers had run through there, and the bench has no sequencer, so the weak spot at the decision is in the trigger, latch and followers themselves, as in the chgtol 1e-13 stops of entry 48. The fresh-clone CI run of commit 7cb9f71 met it twice more at the default settings: major at tt (9.548 us, the LOAD of 136 after 120, which hands over) and top at ss_cold (0.803 us, during its first update, to code 247 from power-on). Fix: entries 63 and 64.
 62. **The loop bench warned of the resistor model's range at sf_cold.** Both followers' degeneration and nulling resistors log 'voltage is greater than specified by vmax' during the gmin stepping of the operating point, before it converges, although the bench starts from gmin stepping (noopiter, entry 38). Four of the 50 offset samples of the sign-off warn the same way, for ampn's nulling resistor (make check-warnings lists them). Fix: none yet; listed open.
 
 ## Convergence at the trigger's decision
 
-63. **The stops at the trigger's decision are NaN in every node.** With `set ngdebug` the stopped window run at ff_hot_slowpass logs "non-convergence, node vdd is nan" at each retry: one Newton iteration at the decision leaves the solution NaN, and every retry from it fails down to 1e-20 s, so the node that ngspice names is only the first one that it tests. Measured on the window bench at ff_hot_slowpass (its transient alone, hand copies of the signoff sim deck, 16 runs each with the step limit from 10 ns down to 8.05 ns to move the step placement): 4 of 16 runs stop with the committed options and 13 of 16 with chgtol = 1e-13. From those 13, with the trigger's and select's transistors replaced by level-1 stand-ins none stops, with the trigger's alone 3, with select's alone 2, with the bias cell's and the followers' 3; with every kit resistor ideal the count did not change, nor with the model's induced-gate-noise switch off (copy of the kit's model files, the same 13 stop times), itl4 = 50, gmin = 1e-10 or larger pivot tolerances. So the NaN comes from the kit's MOS model (PSP through OSDI), most likely in the trigger and select, whose gates pass slowly through their switching points at the decision (any stand-in also moves the step placement, which alone changes the count); which device and which bias was not found. A 5 fF capacitor on the trigger's starved-inverter output moved the stops rather than removing them (ff_hot_slowpass 4 to 0 of 16, fs_cold 3 to 5 of 16), so it is not a fix; with it, major at tt, top at ss_cold and the window at ff_hot_slowpass ran through (figures in the open items). A starved CMOS Schmitt gate in place of the starved inverter, so that the trigger's output stages switch fast, did not help either (4 of 16 with the committed options, 3 of 16 at chgtol 1e-13). Fix: entry 64.
-64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.
-65. **A release charge that follows the corner (trial, not merged).** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). Not merged: ampp needs the same change, and the variant has not been through CI.
+63. **The stops at the trigger's decision are NaN in every node.** With `set ngdebug` the stopped window run at ff_hot_slowpass logs "non-convergence, node vdd is nan" at each retry: one Newton iteration at the decision leaves the solution NaN, and every retry from it fails down to 1e-20 s, so the node that ngspice names is only the first one that it tests. Measured on the window bench at ff_hot_slowpass (schematic cells; its transient alone, hand copies of the signoff sim deck, 16 runs each with the step limit from 10 ns down to 8.05 ns to move the step placement): 4 of 16 runs stop with the committed options and 13 of 16 with chgtol = 1e-13. From those 13, with the trigger's and select's transistors replaced by level-1 stand-ins none stops, with the trigger's alone 3, with select's alone 2, with the bias cell's and the followers' 3; with every kit resistor ideal the count did not change, nor with the model's induced-gate-noise switch off (copy of the kit's model files, the same 13 stop times), itl4 = 50, gmin = 1e-10 or larger pivot tolerances. So the NaN comes from the kit's MOS model (PSP through OSDI), most likely in the trigger and select, whose gates pass slowly through their switching points at the decision (any stand-in also moves the step placement, which alone changes the count); which device and which bias was not found. A 5 fF capacitor on the trigger's starved-inverter output moved the stops rather than removing them (ff_hot_slowpass 4 to 0 of 16, fs_cold 3 to 5 of 16), so it is not a fix; with it, major at tt, top at ss_cold and the window at ff_hot_slowpass ran through (figures in the open items). A starved CMOS Schmitt gate in place of the starved inverter, so that the trigger's output stages switch fast, did not help either (4 of 16 with the committed options, 3 of 16 at chgtol 1e-13). Fix: entry 64.
+64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31; schematic followers, trigger and select, extracted array). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.
+65. **A release charge that follows the corner (trial, not merged).** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main; schematic followers, trigger and select, extracted array): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). Not merged: ampp needs the same change, and the variant has not been through CI.
 

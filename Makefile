@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff crossings plots clean
 
 all: rtl netlist stimulus
 
@@ -87,6 +87,17 @@ test-rtl: $(RTL) tests/rtl/tb_robrail_seq.sv
 
 test:
 	bash .ci/run
+
+# the datasheet's curves, redrawn from the tt folders of the last sign-off
+# run (3.3 V is tt's supply)
+PLOTTED := sweep_up sweep_down step wake handover
+RUN     ?= build/signoff/robrail/spec
+plots:
+	mkdir -p doc/plots
+	for bench in $(PLOTTED); do \
+	  $(PYTHON) benches/post/plots.py $$bench $(RUN)/$$bench/tt 3.3 && \
+	  cp $(RUN)/$$bench/tt/$$bench.png doc/plots/ || exit 1; \
+	done
 
 # the whole DAC at tt on a short code sequence, with a plot of OUT
 demo: all extract

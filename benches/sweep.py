@@ -37,6 +37,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 from measure import MeasureError, report          # noqa: E402
 from stim import SWEEP_PERIOD, schedule, sweep_parts  # noqa: E402
 import figures                                    # noqa: E402
+import plots                                      # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted")
@@ -141,6 +142,7 @@ def main(argv):
         return 1
     try:
         report(figures.sweep(folder, vdd, direction))
+        plots.sweep(folder, vdd, direction)
     except MeasureError as error:
         print(f"sweep.py {direction}: {error}", file=sys.stderr)
         return 1

@@ -21,6 +21,7 @@ sys.path.insert(0, str(HERE))
 from measure import (MeasureError, dnl, edges, inl_endpoint, joined_sweep, read_wrdata, report,
                      reversals, sample, settle_time, slew, spread, updates_excursion, worst)
 from stim import schedule, sweep_parts
+import plots
 
 
 def environment():
@@ -393,6 +394,8 @@ def main(argv):
     try:
         folder, vdd = environment()
         report(BENCHES[argv[1]](folder, vdd))
+        if argv[1] in plots.PLOTS:
+            plots.PLOTS[argv[1]](folder, vdd)
     except MeasureError as error:
         print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -79,11 +79,16 @@ check-netlist:
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(RTL) tests/rtl/tb_robrail_seq.sv
+# the hand-written checks, then the logic bench (reference model and reset)
+test-rtl: $(RTL) $(wildcard tests/rtl/*.sv) benches/logic.py
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o build/rtl/tb_robrail_seq.vvp rtl/robrail_seq.sv tests/rtl/tb_robrail_seq.sv
 	$(VVP) -n build/rtl/tb_robrail_seq.vvp | tee build/rtl/tb_robrail_seq.log
 	grep -q ' 0 failed' build/rtl/tb_robrail_seq.log
+	$(PYTHON) benches/logic.py --out build/rtl/logic > build/rtl/logic.log
+	cat build/rtl/logic.log
+	grep -qx 'failures = 0' build/rtl/logic.log
+	grep -qx 'reset_unknowns = 0' build/rtl/logic.log
 
 test:
 	bash .ci/run

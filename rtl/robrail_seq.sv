@@ -106,7 +106,7 @@ module robrail_seq #(
     typedef enum logic [2:0] {ASLEEP, PARK, RESET, IDLE, APPLY, SETTLE, TRACK, DONE} state_t;
     state_t     state, state_d;
     logic [4:0] timer, timer_d;
-    logic       waking, waking_d;
+    logic [4:0] warm, warm_d;      // edges left until the trigger is biased
     logic       hold_now;
 
     // HOLD is high from PARK to APPLY: a request then restarts at the reset,
@@ -114,18 +114,17 @@ module robrail_seq #(
     assign hold_now = (state == PARK || state == RESET || state == IDLE || state == APPLY);
 
     always_comb begin
-        state_d  = state;
-        timer_d  = timer;
-        waking_d = waking;
+        state_d = state;
+        timer_d = timer;
+        warm_d  = (warm != 5'd0) ? warm - 5'd1 : 5'd0;
         if (sleep) begin
-            state_d  = ASLEEP;
-            timer_d  = 5'd0;
-            waking_d = 1'b0;
+            state_d = ASLEEP;
+            timer_d = 5'd0;
+            warm_d  = 5'(WAKE_DELAY - 1);
         end else if (state == ASLEEP) begin
             // wake: PD has fallen at the previous edge
-            state_d  = RESET;
-            timer_d  = 5'(RESET_CYCLES - 1);
-            waking_d = 1'b1;
+            state_d = RESET;
+            timer_d = 5'(RESET_CYCLES - 1);
         end else if (request) begin
             if (hold_now) begin
                 state_d = RESET;
@@ -134,7 +133,6 @@ module robrail_seq #(
                 state_d = PARK;
                 timer_d = 5'd0;
             end
-            waking_d = 1'b0;
         end else if (timer != 5'd0) begin
             timer_d = timer - 5'd1;
         end else begin
@@ -147,11 +145,11 @@ module robrail_seq #(
                 IDLE:   state_d = APPLY;
                 APPLY: begin
                     state_d = SETTLE;
-                    // TRK counts from the code (update) or from PD's fall (wake,
-                    // RESET_CYCLES + 3 edges before the code)
-                    timer_d = waking ? 5'(WAKE_DELAY - RESET_CYCLES - 4) : 5'(TRACK_DELAY - 2);
+                    timer_d = 5'(TRACK_DELAY - 2);
                 end
-                SETTLE: begin
+                // TRK waits for the bias after a wake, even when an update
+                // restarted the wake
+                SETTLE: if (warm == 5'd0) begin
                     state_d = TRACK;
                     timer_d = 5'(TRACK_CYCLES - 1);
                 end
@@ -168,7 +166,7 @@ module robrail_seq #(
         if (!awake_n) begin
             state  <= ASLEEP;
             timer  <= 5'd0;
-            waking <= 1'b0;
+            warm   <= 5'(WAKE_DELAY - 1);
             fn     <= 1'b0;
             fp     <= 1'b0;
             rst_n  <= 1'b0;
@@ -178,7 +176,7 @@ module robrail_seq #(
         end else begin
             state  <= state_d;
             timer  <= timer_d;
-            waking <= waking_d;
+            warm   <= warm_d;
             // TSEL applies from the next update or wake
             if (!sleep && (state == ASLEEP || request)) begin
                 fn <= tm_sync[1] && tsel_sync[3:2] == 2'b10;

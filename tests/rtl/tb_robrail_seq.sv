@@ -18,11 +18,12 @@ module tb_robrail_seq;
     logic [7:0] b_park;
     logic [7:0] last_code = 8'd0;
 
-    // the wake holds the reset one cycle longer than an update, from PD's fall
+    // the wake holds the reset one cycle longer than an update, from PD's fall;
+    // the sequencer's own counts, not overridden (its netlist has no parameters)
     localparam int RESET_CYCLES = 3;
     localparam int WAKE_RESET   = RESET_CYCLES + 1;
 
-    robrail_seq #(.RESET_CYCLES(RESET_CYCLES)) dut (.*);
+    robrail_seq dut (.*);
 
     // 50 MHz clock that can stop
     always #10 if (clk_run) clk = ~clk;
@@ -258,12 +259,14 @@ module tb_robrail_seq;
         expect_update(8'd0, 1'b1, 1'b0, 1'b0);
 
         $display("%0d passed, %0d failed", checks - failures, failures);
+        $display("logic summary: failures = %0d checks = %0d", failures, checks);
         $finish;
     end
 
     initial begin
         #2000000 fail("time-out");
         $display("%0d passed, %0d failed", checks - failures, failures);
+        $display("logic summary: failures = %0d checks = %0d", failures, checks);
         $finish;
     end
 endmodule

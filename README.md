@@ -60,8 +60,11 @@ Every 1.2 V input is asynchronous to CLK.
 An update clears TRK, raises HOLD (both output stages parked, OUT floating on its load), resets
 T and X with every bottom plate at VSS, idles one cycle, applies the code, lowers HOLD once the
 code has settled on T, and raises TRK ten cycles after the code for ten cycles. A wake holds the
-reset for three cycles after PD falls and raises TRK 25 cycles after PD falls, so the trigger is
-biased before the latch listens. Every sequencer output leaves a flop.
+reset for three cycles after PD falls and raises TRK 25 cycles after PD falls, also when a LOAD
+restarts it, so the trigger is biased before the latch listens. Every sequencer output leaves a
+flop. `make test-rtl` runs the sequencer in Icarus against a cycle-level reference model
+(`tests/rtl/robrail_ref.sv`) and after a power-up reset, through `benches/logic.py`, the
+command of the logic_bench and logic_reset rows.
 
 ## 3 Results
 

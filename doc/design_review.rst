@@ -78,7 +78,10 @@ ss_cold / ff_hot.
      - Icarus testbench (``make test-rtl``): EN pulses of 5, 12 and 30 ns at
        five CLK phases and with CLK stopped, all end in a wake update with
        the stored code (686 checks pass).  The ``wake`` bench wakes from a 5 ns
-       EN pulse at code 200.
+       EN pulse at code 200.  The ``logic`` bench compares every output with
+       the reference model through the same cases, EN pulses of 1 to 400 ns
+       and a fixed-seed mix (section 6), and its planted fault takes the
+       sleep flop's asynchronous set away.
    * - R6
      - medium
      - Bitwise synchronisation of D tears a code; LOAD with CLK stopped is
@@ -86,7 +89,9 @@ ss_cold / ff_hot.
      - D captured on LOAD's own edge, a toggle into the CLK domain, the
        request held through a stopped CLK.
      - Icarus testbench: D changing from 10 ns before to 10 ns after LOAD
-       (outside the 2 ns window) and LOAD during a stopped CLK, all pass.
+       (outside the 2 ns window) and LOAD during a stopped CLK, all pass;
+       in the ``logic`` bench also LOAD to LOAD at 100 ns and longer at
+       every CLK phase, against the reference model (section 6).
    * - R7
      - medium
      - VDD before VDDL: shifters start at random, PD may be low with both
@@ -330,8 +335,11 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        pulse RST between states.
      - Every sequencer output, HOLD included, leaves a flop (rtl/robrail_seq.sv).
      - The Icarus testbench (``make test-rtl``) checks HOLD's timing against
-       the other outputs (686 checks pass).  The gate-level run of the routed
-       sequencer is not built yet (open, with the flow rows).
+       the other outputs (686 checks pass), and the ``logic`` bench compares
+       every output with the reference model at every CLK edge
+       (``logic_bench``, section 6).  It takes a netlist in place of the RTL
+       (``benches/logic.py --dut``); the gate-level run of the routed
+       sequencer through it waits for the flow (open, with the flow rows).
    * - F10
      - medium
      - CI took 56 minutes on 8 cores; an update cost about 20 s of CPU.
@@ -621,7 +629,73 @@ one.  The CPU total is over the budget of about 200 CPU minutes (CI's machine
 may have 2 cores and CI has 120 minutes), and is listed in
 ``signoff/pending`` (``budget_run_time``) with its attempts.
 
-6 Open
+6 Sequencer against its reference model
+=======================================
+
+``tests/rtl/robrail_ref.sv`` is a cycle-level model of the sequencer, written
+from the ports table and the Update, Sleep and wake paragraphs of the
+architecture as a schedule of CLK edges from each update's start.  The
+``logic`` bench (``benches/logic.py``) runs it beside the sequencer on the
+same inputs and compares all seven outputs at every falling CLK edge and
+2 ns after each fall of EN or RSTN: every code once in a seeded order, LOAD
+to LOAD at 100 ns and longer at every CLK phase, D changing 3 to 10 ns
+either side of LOAD, LOAD and EN pulses with CLK stopped, EN pulses of 5, 12
+and 30 ns at every phase that keeps both edges 3 ns from a rising CLK edge
+and of 1 to 160 ns drawn, an EN pulse at every cycle of an update and a LOAD
+at every cycle of a wake, stepping both ways with saturation at 0 and 255,
+presets, TSEL 00, 01, 10 and 11 and its change in mid-update, RSTN at every
+third cycle of an update, and a mix of 3,000 events drawn with a fixed seed.
+The hand-written testbench runs in the same bench.  ``tb_robrail_reset``
+starts with every flop unknown, pulses RSTN and counts the output bits that
+are unknown at any falling CLK edge of the operation that follows.  Figures
+from ``signoff sim signoff/robrail.toml logic --corner tt`` on commit
+66e4d81, the RTL in Icarus 13.
+
+Where the architecture leaves a count open or differs from the RTL, the
+model follows the sequencer's parameters and the earlier testbench: RSTN and
+EN are released at the second CLK edge, LOAD, TCK, TM and TSEL cross on two
+flops; the update's reset lasts three cycles (RESET_CYCLES; the Update
+paragraph says two) after one cycle of park; the wake's reset is PD's fall
+cycle and three more; TSEL is taken where the update starts (the park, with
+HOLD already high) and on the first edge after PD falls; a LOAD and a TCK
+step seen on the same edge take the step's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - L1
+     - medium
+     - A LOAD (or TCK step) seen during a wake's HOLD restarted it as an
+       update and dropped the wake's wait: TRK rose 16 to 24 cycles after PD
+       fell instead of 25, so the latch could listen before the trigger is
+       biased (the case of the wake_low_high row).  Found by the reference
+       model: 1,195 failed checks in the LOAD-at-every-cycle-of-a-wake cases
+       and the drawn mix (``benches/logic.py`` on the sequencer of commit
+       002f821).
+     - A count from PD's fall holds TRK back until WAKE_DELAY edges have
+       passed, whatever restarted the update; the wake's own timing and
+       every update's are unchanged (failure note 66).
+     - ``logic_bench``: 0 failures in 715,981 checks (715,295 against the
+       model, 686 hand-written), with the direct check that TRK never rises
+       before 25 cycles after PD fell.
+   * - L2
+     - high
+     - Planted fault ``sleep_no_async_set`` (``tests/faults``): the sleep
+       flop without its asynchronous set, so an EN pulse between CLK edges or
+       with CLK stopped never raises PD, while the state flops still reset T.
+     - A test of the bench, not a change of the design.
+     - ``logic_bench`` on a copy with the patch: 2,237 failed checks (2,218
+       against the model, 19 hand-written), the row missed
+       (``signoff sim`` of the copy); signoff's faults check passes with it.
+       ``logic_reset``: 0 of 14 output bits unknown in 1,328 samples.
+
+7 Open
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,

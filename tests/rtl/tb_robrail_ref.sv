@@ -96,9 +96,9 @@ module tb_robrail_ref;
     always @(negedge rstn) if (comparing) begin #2 compare("RSTN fall"); end
 
     // rules of the architecture, on the sequencer alone
-    int since_pd = 0;
+    int since_pd = -1;        // CLK edges since PD fell
     always @(negedge clk) if (comparing) begin
-        since_pd = (pd_n === 1'b1) ? since_pd + 1 : 0;
+        since_pd = (pd_n === 1'b1) ? since_pd + 1 : -1;
         check(pd_n === 1'b1 || (hold_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 &&
               b === 8'd0 && fn === 1'b0 && fp === 1'b0), "sleep values while PD is high");
         check(rst_n === 1'b1 || (hold_n === 1'b0 && b === 8'd0), "HOLD and VSS plates in RST");

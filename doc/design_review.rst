@@ -649,7 +649,7 @@ The hand-written testbench runs in the same bench.  ``tb_robrail_reset``
 starts with every flop unknown, pulses RSTN and counts the output bits that
 are unknown at any falling CLK edge of the operation that follows.  Figures
 from ``signoff sim signoff/robrail.toml logic --corner tt`` on commit
-66e4d81, the RTL in Icarus 13.
+34d2934, the RTL in Icarus 13.
 
 Where the architecture leaves a count open or differs from the RTL, the
 model follows the sequencer's parameters and the earlier testbench: RSTN and
@@ -675,9 +675,9 @@ step seen on the same edge take the step's code.
        update and dropped the wake's wait: TRK rose 16 to 24 cycles after PD
        fell instead of 25, so the latch could listen before the trigger is
        biased (the case of the wake_low_high row).  Found by the reference
-       model: 1,195 failed checks in the LOAD-at-every-cycle-of-a-wake cases
-       and the drawn mix (``benches/logic.py`` on the sequencer of commit
-       002f821).
+       model: 1,267 failed checks, 141 in the cases of a LOAD at every cycle
+       of a wake and 1,126 in the drawn mix (``benches/logic.py`` of commit
+       34d2934 on the sequencer of commit 002f821).
      - A count from PD's fall holds TRK back until WAKE_DELAY edges have
        passed, whatever restarted the update; the wake's own timing and
        every update's are unchanged (failure note 66).

@@ -3,7 +3,8 @@
 # logic.py  sequencer benches in Icarus: model comparison, reset
 #------------------------------------------------------------------------------
 """python3 benches/logic.py [all|bench|reset] [--dut FILE ...] [--lib FILE ...]
-                           [--define NAME[=VALUE] ...] [--include DIR ...] [--out DIR]
+                           [--define NAME[=VALUE] ...] [--include DIR ...]
+                           [--option=-gspecify ...] [--out DIR]
 
 A sign-off command bench with no corner (bench logic).  Mode bench runs the
 sequencer against its reference model (tests/rtl/tb_robrail_ref.sv) and the
@@ -17,7 +18,8 @@ Mode reset runs tests/rtl/tb_robrail_reset.sv and prints
 
 Mode all (the default) runs both.  --dut replaces rtl/robrail_seq.sv, for
 instance by the routed gate-level netlist (module robrail_seq, same ports);
---lib adds cell models, --define and --include pass on to iverilog.  Each
+--lib adds cell models; --define, --include and --option (one iverilog
+option each, written --option=-gspecify) pass on to iverilog.  Each
 top is compiled and run in --out (default $SIGNOFF_DIR, else build/logic),
 with its log beside it.  Exits non-zero when a compilation or simulation
 fails or a summary line is missing or garbled.
@@ -112,6 +114,7 @@ def arguments(argv):
     parser.add_argument("--lib", nargs="+", default=[], help="cell models and other library files")
     parser.add_argument("--define", nargs="+", default=[], help="NAME or NAME=VALUE")
     parser.add_argument("--include", nargs="+", default=[], help="include folders")
+    parser.add_argument("--option", action="append", default=[], help="one iverilog option")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     return parser.parse_args(argv)
 
@@ -124,7 +127,8 @@ def main(argv=None):
     for path in design:
         if not path.is_file():
             raise LogicError(f"no file {path}")
-    options = [f"-D{name}" for name in args.define] + [f"-I{Path(d).resolve()}" for d in args.include]
+    options = ([f"-D{name}" for name in args.define] + [f"-I{Path(d).resolve()}" for d in args.include]
+               + args.option)
     if args.mode in ("all", "bench"):
         print(f"failures = {run_tops(BENCH_TOPS, design, options, out)}")
     if args.mode in ("all", "reset"):

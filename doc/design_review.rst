@@ -90,8 +90,9 @@ ss_cold / ff_hot.
        request held through a stopped CLK.
      - Icarus testbench: D changing from 10 ns before to 10 ns after LOAD
        (outside the 2 ns window) and LOAD during a stopped CLK, all pass;
-       in the ``logic`` bench also LOAD to LOAD at 100 ns and longer at
-       every CLK phase, against the reference model (section 6).
+       in the ``logic`` bench also LOAD to LOAD at 100 ns at every CLK
+       phase 3 ns or more from a rising edge, against the reference model
+       (section 6).
    * - R7
      - medium
      - VDD before VDDL: shifters start at random, PD may be low with both
@@ -638,7 +639,8 @@ architecture as a schedule of CLK edges from each update's start.  The
 ``logic`` bench (``benches/logic.py``) runs it beside the sequencer on the
 same inputs and compares all seven outputs at every falling CLK edge and
 2 ns after each fall of EN or RSTN: every code once in a seeded order, LOAD
-to LOAD at 100 ns and longer at every CLK phase, D changing 3 to 10 ns
+to LOAD at 100 ns at every phase 3 to 17 ns after a rising CLK edge and at
+100 to 700 ns at three phases, D changing 3 to 10 ns
 either side of LOAD, LOAD and EN pulses with CLK stopped, EN pulses of 5, 12
 and 30 ns at every phase that keeps both edges 3 ns from a rising CLK edge
 and of 1 to 160 ns drawn, an EN pulse at every cycle of an update and a LOAD

@@ -682,7 +682,9 @@ step seen on the same edge take the step's code.
        34d2934 on the sequencer of commit 002f821).
      - A count from PD's fall holds TRK back until WAKE_DELAY edges have
        passed, whatever restarted the update; the wake's own timing and
-       every update's are unchanged (failure note 66).
+       every update's are unchanged (failure note 66).  The first LOAD of
+       every whole-macro tester, at 0.3 us, met the case: that update's TRK
+       now rises 20 ns later; those benches have not been rerun since.
      - ``logic_bench``: 0 failures in 715,981 checks (715,295 against the
        model, 686 hand-written), with the direct check that TRK never rises
        before 25 cycles after PD fell.

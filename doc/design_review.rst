@@ -684,7 +684,9 @@ step seen on the same edge take the step's code.
        passed, whatever restarted the update; the wake's own timing and
        every update's are unchanged (failure note 66).  The first LOAD of
        every whole-macro tester, at 0.3 us, met the case: that update's TRK
-       now rises 20 ns later; those benches have not been rerun since.
+       now rises 20 ns later.  The step bench at tt gives the same figures
+       with either sequencer (failure note 66); the other whole-macro
+       benches have not been rerun since.
      - ``logic_bench``: 0 failures in 715,981 checks (715,295 against the
        model, 686 hand-written), with the direct check that TRK never rises
        before 25 cycles after PD fell.

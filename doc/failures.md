@@ -117,4 +117,4 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 ## Sequencer against its reference model
 
-66. **A LOAD during a wake let TRK rise before the trigger was biased.** A request seen while a wake's HOLD was high restarted the sequence as an update, which cleared the wake's flag, so TRK came ten cycles after the new code: 16 to 24 cycles after PD fell instead of 25 (the logic bench of commit 34d2934 on the sequencer of commit 002f821: 1,267 failed checks, every one after a request within ten cycles of PD's fall, the only case in which the two sequencers differ). Fix: a five-bit count from PD's fall in place of the flag; SETTLE waits for it as well as for its own timer, so TRK rises at the later of ten cycles after the code and 25 after PD fell. Every update and wake without such a LOAD keeps its timing (686 hand-written checks pass unchanged). The testers of the whole-macro benches met the case at their first LOAD: RSTN released at 100 ns, PD falls at 160 to 180 ns, and the LOAD at 0.3 us is seen nine cycles later, so that first update's TRK rose 24 cycles after PD fell and now rises at 25, 20 ns later (Icarus, the testers' opening at ten CLK phases); the whole-macro benches have not been rerun since.
+66. **A LOAD during a wake let TRK rise before the trigger was biased.** A request seen while a wake's HOLD was high restarted the sequence as an update, which cleared the wake's flag, so TRK came ten cycles after the new code: 16 to 24 cycles after PD fell instead of 25 (the logic bench of commit 34d2934 on the sequencer of commit 002f821: 1,267 failed checks, every one after a request within ten cycles of PD's fall, the only case in which the two sequencers differ). Fix: a five-bit count from PD's fall in place of the flag; SETTLE waits for it as well as for its own timer, so TRK rises at the later of ten cycles after the code and 25 after PD fell. Every update and wake without such a LOAD keeps its timing (686 hand-written checks pass unchanged). The testers of the whole-macro benches met the case at their first LOAD: RSTN released at 100 ns, PD falls at 160 to 180 ns, and the LOAD at 0.3 us is seen nine cycles later, so that first update's TRK rose 24 cycles after PD fell and now rises at 25, 20 ns later (Icarus, the testers' opening at ten CLK phases). The step bench at tt gives the same figures with either sequencer (signoff sim of step on commit c0dd52a and on a copy with the sequencer of commit 002f821; schematic followers, extracted array): rise 0.56151 us, fall 0.52555 us, excursion 1.9083 LSB, impulse 2.1473 nV s; the other whole-macro benches have not been rerun since.

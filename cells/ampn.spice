@@ -80,7 +80,14 @@ xsy   y    ENAB nb   VSS sg13_hv_nmos w=1u l=0.5u         $ y held at the replic
 * charge from x and y and the class-AB pair first turns on the small output
 * device (xmn), which pulls OUT the wrong way by 40 to 80 mV. The enable
 * edge of the same moment returns that charge through these capacitors.
-xcmx  x    ENAB cap_cmim w=5.8u l=5.8u                     $ 50 fF, about the charge xmp's gate takes from VDD to its level: 19 fF dipped OUT 7 to 9 LSB at each enable, 42 fF 2.5 LSB (tt, macro)
+xcmx  x    pl   cap_cmim w=13.1u l=13.1u                   $ 260 fF: its plate swings from VDD to nr, xmp's own VSG, so the charge follows the gate's
+xplp  pl   ENA  VDD  VDD sg13_hv_pmos w=1u l=0.4u           $ plate to VDD while parked
+xpln  pl   ENA  nr   VSS sg13_hv_nmos w=1u l=0.45u          $ plate to the replica while enabled
+xplq  pl   ENAB nr   VDD sg13_hv_pmos w=2u l=0.4u           $ PMOS half, passes nr near VDD - 1 V
+xmr   nr   nr   VDD  VDD sg13_hv_pmos w=14.4u l=0.5u ng=2   $ 1/20 replica of xmp, as xmbp1
+xmrs  nr   VBN  VSS  VSS sg13_hv_nmos w=2u l=4u             $ 1 unit, 2 uA
+xcr   nr   VSS  cap_cmim w=23u l=23u                        $ 800 fF holds nr while the plate joins it
+xpdr  nr   PDB  VDD  VDD sg13_hv_pmos w=0.3u l=0.4u         $ replica to VDD in power-down, minimum size
 xcmy  y    ENA  cap_cmim w=1.41u l=1.41u                   $ 3 fF, the same for the xmn gate
 * parking at the top code swings the triode xmp's gate 0.7 V toward VDD and
 * its gate-drain capacitance lifts the floating OUT; ENA's fall takes it back

@@ -113,8 +113,9 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 63. **The stops at the trigger's decision are NaN in every node.** With `set ngdebug` the stopped window run at ff_hot_slowpass logs "non-convergence, node vdd is nan" at each retry: one Newton iteration at the decision leaves the solution NaN, and every retry from it fails down to 1e-20 s, so the node that ngspice names is only the first one that it tests. Measured on the window bench at ff_hot_slowpass (schematic cells; its transient alone, hand copies of the signoff sim deck, 16 runs each with the step limit from 10 ns down to 8.05 ns to move the step placement): 4 of 16 runs stop with the committed options and 13 of 16 with chgtol = 1e-13. From those 13, with the trigger's and select's transistors replaced by level-1 stand-ins none stops, with the trigger's alone 3, with select's alone 2, with the bias cell's and the followers' 3; with every kit resistor ideal the count did not change, nor with the model's induced-gate-noise switch off (copy of the kit's model files, the same 13 stop times), itl4 = 50, gmin = 1e-10 or larger pivot tolerances. So the NaN comes from the kit's MOS model (PSP through OSDI), most likely in the trigger and select, whose gates pass slowly through their switching points at the decision (any stand-in also moves the step placement, which alone changes the count); which device and which bias was not found. A 5 fF capacitor on the trigger's starved-inverter output moved the stops rather than removing them (ff_hot_slowpass 4 to 0 of 16, fs_cold 3 to 5 of 16), so it is not a fix; with it, major at tt, top at ss_cold and the window at ff_hot_slowpass ran through (figures in the open items). A starved CMOS Schmitt gate in place of the starved inverter, so that the trigger's output stages switch fast, did not help either (4 of 16 with the committed options, 3 of 16 at chgtol 1e-13). Fix: entry 64.
 64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31; schematic followers, trigger and select, extracted array). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.
-65. **A release charge that follows the corner (trial, not merged).** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main; schematic followers, trigger and select, extracted array): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). Not merged: ampp needs the same change, and the variant has not been through CI.
+65. **A release charge that follows the corner, in ampn.** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main; schematic followers, trigger and select, extracted array): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). ampp then needed the same change (entry 67), with which it was merged.
 
 ## Sequencer against its reference model
 
 66. **A LOAD during a wake let TRK rise before the trigger was biased.** A request seen while a wake's HOLD was high restarted the sequence as an update, which cleared the wake's flag, so TRK came ten cycles after the new code: 16 to 24 cycles after PD fell instead of 25 (the logic bench of commit 34d2934 on the sequencer of commit 002f821: 1,267 failed checks, every one after a request within ten cycles of PD's fall, the only case in which the two sequencers differ). Fix: a five-bit count from PD's fall in place of the flag; SETTLE waits for it as well as for its own timer, so TRK rises at the later of ten cycles after the code and 25 after PD fell. Every update and wake without such a LOAD keeps its timing (686 hand-written checks pass unchanged). The testers of the whole-macro benches met the case at their first LOAD: RSTN released at 100 ns, PD falls at 160 to 180 ns, and the LOAD at 0.3 us is seen nine cycles later, so that first update's TRK rose 24 cycles after PD fell and now rises at 25, 20 ns later (Icarus, the testers' opening at ten CLK phases). The step bench at tt gives the same figures with either sequencer (signoff sim of step on commit c0dd52a and on a copy with the sequencer of commit 002f821; schematic followers, extracted array): rise 0.56151 us, fall 0.52555 us, excursion 1.9083 LSB, impulse 2.1473 nV s; the other whole-macro benches have not been rerun since.
+67. **ampp's release overshot at ss_cold.** With entry 65 in ampn, the worst handover updates were ampp's: at ss_cold OUT dipped 1.7 LSB for 20 ns when HOLD fell and ENA rose, then overshot the new code by 2.1 to 2.3 LSB as the loop recovered (handover bench, signoff sim; schematic followers, extracted array). ampp's 19.5 fF from x to ENA returned C times the supply against xmn's gate charge from VSS to its VGS. Fix: the same scheme as ampn's, mirrored: the capacitor's plate is held at VSS while parked and joins nr, a 1/20 replica of xmn's gate at one bias unit held by 800 fF, while enabled. Handover bench at ss_cold on a short window of ampp's updates (codes 131 to 134 and 117 to 114): 50 / 100 / 200 fF gave 3.6 / 2.1 / 2.9 LSB over and 1.0 / 1.7 / 5.8 LSB under, so 100 fF was kept. With both changes (signoff sim of the full benches on commit 9474309 of a trial branch, based on commit aff71d0 and so without the sequencer change of entry 66; schematic followers, extracted array): handover excursion 2.03 / 2.25 / 2.49 LSB at tt / ss_cold / ff_hot, against 1.88 / 2.29 / 4.14 LSB before (CI run of commit 419a0e5); the full-scale step 1.58 / 1.72 / 1.56 LSB, within its 2 LSB at every corner for the first time; phase margins 75.5 / 79.7 / 70.2 deg (ampn) and 80.6 / 81.7 / 75.1 deg (ampp); wake at tt and the window at ss_cold unchanged (0.314 us, 699.8 / 697.8 mV). Not fixed: at ff_hot ampn's park still moves the floating OUT down by 1.9 LSB before its release (-2.5 LSB at the worst update), and ampp's release at tt and ss_cold still overshoots 2.0 and 2.2 LSB after its 1.4 to 1.7 LSB dip; a smaller capacitor trades the dip against the overshoot and no size brings both under 2 LSB.

@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff crossings clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff flow crossings clean
 
 all: rtl netlist stimulus
 
@@ -87,6 +87,11 @@ test-rtl: $(RTL) tests/rtl/tb_robrail_seq.sv
 
 test:
 	bash .ci/run
+
+# the sequencer through the stock OpenROAD flow, timed and simulated at gate
+# level, into build/flow (signoff runs it as the bench flow)
+flow: $(RTL) tests/rtl/tb_robrail_seq.sv
+	$(PYTHON) flow/flow.py
 
 # the whole DAC at tt on a short code sequence, with a plot of OUT
 demo: all extract

@@ -156,6 +156,7 @@ Python packages, which `.ci/run` installs.
 | xschem | top-level netlist from the schematic |
 | KLayout's Python module (`$PYTHON_EXE`) | the drawn array (`layout/array.py`) and its rule checks (`layout/rules.py`) |
 | Python 3 with numpy, pytest, matplotlib | measurement code, stimulus generator, tests, plots |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (default /opt/orfs/flow), with its OpenROAD, Yosys and KLayout | the sequencer through the kit's stock flow, its timing and its gate-level run (`make flow`, the bench flow) |
 
 The main job runs the whole DAC at tt on a short code sequence (LOADs of codes 8, 24 to 248),
 prints its figures and writes `build/demo/out.png`:
@@ -174,6 +175,7 @@ which calls `.ci/run`. It ends with signoff's verdict on each configuration in `
 a search of every sign-off run log for the kit resistor model's range warning
 (`make check-warnings`). The fresh-clone run of commit 419a0e5 on 8 cores, with an empty HOME,
 took 37 minutes 59 s and 284 CPU minutes; the CPU is over the budget of about 200 minutes and is
-listed in `signoff/pending`. One bench at one corner runs with
+listed in `signoff/pending`. `make flow` takes the sequencer
+through the stock flow into `build/flow` and prints the flow bench's figures. One bench at one corner runs with
 `make sim BENCH=step CORNER=ss_cold`; `make crossings` runs the block benches at the crossings
 of the specification's ranges, outside CI.

@@ -93,6 +93,10 @@ test:
 flow: $(RTL) tests/rtl/tb_robrail_seq.sv
 	$(PYTHON) flow/flow.py
 
+# a picture of the routed sequencer for the documentation, after make flow
+doc/flow_layout.png: flow/plot.py
+	$(PYTHON) flow/plot.py build/flow/results/ihp-sg13g2/robrail_seq/base/6_final.gds $@
+
 # the whole DAC at tt on a short code sequence, with a plot of OUT
 demo: all extract
 	$(PYTHON) tools/demo.py

@@ -330,8 +330,10 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        pulse RST between states.
      - Every sequencer output, HOLD included, leaves a flop (rtl/robrail_seq.sv).
      - The Icarus testbench (``make test-rtl``) checks HOLD's timing against
-       the other outputs (686 checks pass).  The gate-level run of the routed
-       sequencer is not built yet (open, with the flow rows).
+       the other outputs (686 checks pass).  The routed netlist under the
+       same bench with SDF delays at the typical, slow and fast Liberty
+       corners and a glitch monitor (section 7, L3): ``gate_level_glitches``
+       0 / 0 / 0 in 675 output changes a corner.
    * - F10
      - medium
      - CI took 56 minutes on 8 cores; an update cost about 20 s of CPU.
@@ -628,3 +630,73 @@ What is not met, not built or over a block budget is in ``signoff/pending``,
 each with its best figure and the attempts made.  The stops at the trigger's
 decision (section 4) hold back chgtol 1e-13, the run-time lever that is left
 (13% on the step bench).
+
+7 The routed sequencer
+======================
+
+The sequencer RTL goes through the kit's stock OpenROAD flow by
+``flow/flow.py`` (the bench flow; ``make flow``), to the routed layout with
+the flow's SPEF extraction at nominal RC.  OpenSTA times it with one Liberty
+corner loaded a session (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5%
+derate, early and late.  Each figure below is from ``signoff sim
+signoff/robrail.toml flow --corner tt`` of commit 0c1c465 on the routed
+layout, and it matched a ``make flow`` run
+of the same commit figure for figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - L1
+     - medium
+     - The stock flow repairs one Liberty corner, so the routed block can
+       miss setup at the slow corner or hold at the fast one.  Asynchronous
+       inputs timed against CLK give a slack that means nothing; left
+       unconstrained, they give no bound at all.
+     - CORNERS = slow fast with a hold margin of 0.1 ns.  The SDC: CLK at
+       50 MHz, LOAD and TCK as clocks of their own (100 ns), D 2 ns around
+       LOAD and TCK (the specification's window), TM and TDIR 10 ns before
+       TCK, synchroniser inputs and resets bounded by set_max_delay with no
+       hold check, and the LOAD and TCK domains into CLK bounded by one CLK
+       period.  The reason for each is beside it in the SDC.
+     - ``flow_setup``: 1.445 ns at slow (D into the step counter at TCK),
+       1.662 ns at fast.  ``flow_hold``: 0.305 ns at slow, 0.099 ns at fast
+       (LOAD's toggle flop into itself).
+   * - L2
+     - medium
+     - The router leaves spacing or antenna violations in the block.
+     - Routing tracks on the cells' grid (0.48 um across, 0.42 um up), a
+       global-route layer adjustment of 0.3, fillers without decaps.
+     - ``flow_route``: 0, the router's final count (it agrees with its
+       report) and check_antennas on the final database (0 nets, 0 pins).
+   * - L3
+     - medium
+     - F9 on the routed netlist: a decoded output pulses between states, or
+       changes away from a CLK edge, where the RTL cannot show it.
+     - Every output leaves a flop (F9).  The routed netlist runs under the
+       sequencer bench with the flow's SDF delays (each flop's reset-to-Q
+       arc from OpenSTA's delay calculation, failure note 69), and a monitor
+       allows each output bit one change in the 5 ns after a CLK rise, or
+       after EN or RSTN falls, and none elsewhere.
+     - ``gate_level_glitches``: 0 at the typical, slow and fast corners'
+       delays, in 675 output changes each; the latest change comes 1.77 /
+       2.84 / 1.19 ns after its edge.  The monitor's own tests (a pulse and
+       a late change counted, EN's fall allowed) are in ``tests/``.
+   * - L4
+     - low
+     - The bench checks the power-down state 2 ns after RSTN falls at the
+       start and 1 ns after in mid-update; the routed netlist needs up to
+       2.84 ns at the slow corner (two reset-to-Q arcs in series, the reset
+       synchroniser and then every output flop, and the output buffers).
+       The specification gives RSTN no time.
+     - None yet: the bench's waits are zero-delay times.  A wait of a few
+       nanoseconds after RSTN, or an RSTN path that resets the output flops
+       directly, would meet it.
+     - ``gate_level_bench``: 1 / 2 / 1 failed checks at the typical / slow /
+       fast corner (RSTN in mid-update at all three, the reset state as
+       well at slow); open.

@@ -140,6 +140,12 @@ SIGNOFF PASS, with array_dnl -0.029 / -0.026 / -0.032 LSB at tt / ss_cold / ff_h
 
 ![array core](doc/array_layout.png)
 
+The sequencer goes through the kit's stock OpenROAD flow as the bench flow (`flow/flow.py`):
+slack at the slow and fast Liberty corners, route and antenna violations, and the routed
+netlist under the sequencer bench with SDF delays and a glitch monitor (design review section 7).
+
+![routed sequencer](doc/flow_layout.png)
+
 The design review record (`doc/design_review.rst`) gives each finding of the reviews with its
 covering run and figure, the crossings of the supply, temperature and process ranges, and the
 run time of CI; the run-time record of the whole-macro benches is `doc/run_time.rst`.

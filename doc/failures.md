@@ -115,3 +115,10 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31; schematic followers, trigger and select, extracted array). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.
 65. **A release charge that follows the corner (trial, not merged).** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main; schematic followers, trigger and select, extracted array): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). Not merged: ampp needs the same change, and the variant has not been through CI.
 
+## Flow and gate level
+
+66. **The timer crossed D's two strobes.** D has input delays at LOAD and at TCK, so OpenSTA also timed D launched at LOAD into the step counter clocked by TCK (d[3] to count[3], 1.445 ns at slow), a path between two unrelated clocks. Fix: false paths between LOAD and TCK, which share no path but D; the worst setup slack is the same 1.445 ns, now from D at TCK against its own strobe.
+67. **The sequencer bench refused the routed netlist.** Icarus stopped with "parameter RESET_CYCLES not found" because the bench sets the parameter and a netlist has none. Fix: `flow/gate_shell.sv`, a module with the RTL's name and parameters around the netlist (renamed robrail_seq_gates), which stops the run if a parameter differs from the value that the netlist was built with; the bench file is used unchanged.
+68. **Icarus could not read OpenSTA's SDF.** It reported "Invalid/malformed COND", "Chosen value not defined" for the header's min::max pairs, and a top cell of another name. Fix: the SDF is written with typical values, its COND entries (their unconditional IOPATH stays) and TIMINGCHECK blocks (Icarus runs no timing checks) are dropped, the header pairs get a typical value, the top cell is renamed; any SDF error or warning in the run log fails the bench.
+69. **Every reset-to-Q arc was zero in the SDF.** OpenSTA's write_sdf gives each flop's RESET_B to Q IOPATH as 0.0000, while its delay calculation gives 0.42 to 0.62 ns at slow on the same arcs. The first gate-level runs were too fast on every asynchronous path: 1 / 1 / 0 failed checks at typical / slow / fast in place of 1 / 2 / 1 (runs of `flow/flow.py` before and after the fix, on the same routed layout). Fix: `flow/sta.tcl` reports each flop's clear arc, and `flow/flow.py` writes those delays into the SDF; a flop without one fails the bench.
+70. **The bench's RSTN checks fail on the routed netlist.** The bench reads the power-down state 2 ns after RSTN falls at the start and 1 ns after in mid-update; RSTN reaches the outputs through two reset-to-Q arcs in series (the reset synchroniser's flop, then awake_n's buffer tree to every output flop) and the output buffers, up to 2.84 ns at slow (signoff sim of the flow bench at commit 0c1c465, routed layout). Glitches: none at any corner. Fix: none yet (design review L4).

@@ -686,7 +686,12 @@ of the same commit figure for figure.
      - ``gate_level_glitches``: 0 at the typical, slow and fast corners'
        delays, in 675 output changes each; the latest change comes 1.77 /
        2.84 / 1.19 ns after its edge.  The monitor's own tests (a pulse and
-       a late change counted, EN's fall allowed) are in ``tests/``.
+       a late change counted, EN's fall allowed) are in ``tests/``.  A trial
+       copy with RST decoded from the state register (not committed) passed
+       the RTL bench and gave no glitch either: synthesis recodes the state
+       one-hot, and with its binary code kept, the state bits' skew is
+       narrower than the decode gates' delay.  So F9 holds on this netlist,
+       and no planted fault shows the monitor catching it in the flow.
    * - L4
      - low
      - The bench checks the power-down state 2 ns after RSTN falls at the

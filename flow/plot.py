@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# plot.py  picture of the routed sequencer's layout
+#------------------------------------------------------------------------------
 """A picture of the routed sequencer (build/flow, 6_final.gds) for the documentation.
 
 Draws the cells' active areas and each metal of the flattened top cell, one

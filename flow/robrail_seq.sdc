@@ -9,7 +9,7 @@ set clk_period 20.0
 create_clock -name clk  -period $clk_period [get_ports clk]
 # LOAD to LOAD at least 100 ns (architecture, Ports)
 create_clock -name load -period 100.0 [get_ports load]
-# TCK steps no faster than LOAD
+# TCK: no period specified; taken as LOAD's
 create_clock -name tck  -period 100.0 [get_ports tck]
 set_clock_uncertainty -setup 0.2  [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
@@ -26,7 +26,7 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock load -max 98.0 [get_ports {d[*]}]
 set_input_delay -clock load -min  2.0 [get_ports {d[*]}]
 
-# D, TM, TDIR at TCK: D as at LOAD; TM and TDIR set 10 ns ahead by the tester
+# D, TM, TDIR at TCK: D as at LOAD; TM and TDIR 10 ns ahead (not specified)
 set_input_delay -clock tck -max 98.0 -add_delay [get_ports {d[*]}]
 set_input_delay -clock tck -min  2.0 -add_delay [get_ports {d[*]}]
 set_input_delay -clock tck -max 90.0 [get_ports {tm tdir}]

@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# test_flow.py  flow report parsers and the glitch monitor
+#------------------------------------------------------------------------------
 """Short tests of flow/flow.py's report parsers and of the glitch monitor."""
 import importlib.util
 import shutil

@@ -640,8 +640,9 @@ the flow's SPEF extraction at nominal RC.  OpenSTA times it with one Liberty
 corner loaded a session (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5%
 derate, early and late.  Each figure below is from ``signoff sim
 signoff/robrail.toml flow --corner tt`` of commit 0c1c465 on the routed
-layout, and it matched a ``make flow`` run
-of the same commit figure for figure.
+layout; a run of ``flow/flow.py`` on the same code and the signoff sim of
+commit bd7502d (comments changed only) gave the same figures.  The flow bench
+takes about 2 minutes 15 s and 3 CPU minutes on 2 cores.
 
 .. list-table::
    :header-rows: 1

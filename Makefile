@@ -11,7 +11,7 @@ CORNER   ?= tt
 RTL      := rtl/robrail_seq.sv rtl/robrail_cosim.sv
 SYMBOLS  := $(wildcard xschem/*.sym)
 
-.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff crossings plots clean
+.PHONY: all rtl netlist layout extract check-layout stimulus check-netlist check-warnings test-python test-rtl test demo sim signoff flow crossings plots clean
 
 all: rtl netlist stimulus
 
@@ -103,6 +103,15 @@ plots:
 	  $(PYTHON) benches/post/plots.py $$bench $(RUN)/$$bench/tt 3.3 && \
 	  cp $(RUN)/$$bench/tt/$$bench.png doc/plots/ || exit 1; \
 	done
+
+# the sequencer through the stock OpenROAD flow, timed and simulated at gate
+# level, into build/flow (signoff runs it as the bench flow)
+flow: $(RTL) tests/rtl/tb_robrail_seq.sv
+	$(PYTHON) flow/flow.py
+
+# a picture of the routed sequencer for the documentation, after make flow
+doc/flow_layout.png: flow/plot.py
+	$(PYTHON) flow/plot.py build/flow/results/ihp-sg13g2/robrail_seq/base/6_final.gds $@
 
 # the whole DAC at tt on a short code sequence, with a plot of OUT
 demo: all extract

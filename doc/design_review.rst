@@ -338,9 +338,10 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
      - The Icarus testbench (``make test-rtl``) checks HOLD's timing against
        the other outputs (686 checks pass), and the ``logic`` bench compares
        every output with the reference model at every CLK edge
-       (``logic_bench``, section 6).  It takes a netlist in place of the RTL
-       (``benches/logic.py --dut``); the gate-level run of the routed
-       sequencer through it waits for the flow (open, with the flow rows).
+       (``logic_bench``, section 6).  The routed netlist under the
+       same bench with SDF delays at the typical, slow and fast Liberty
+       corners and a glitch monitor (section 7, L5): ``gate_level_glitches``
+       0 / 0 / 0 in 675 output changes a corner.
    * - F10
      - medium
      - CI took 56 minutes on 8 cores; an update cost about 20 s of CPU.
@@ -682,10 +683,10 @@ step seen on the same edge take the step's code.
        34d2934 on the sequencer of commit 002f821).
      - A count from PD's fall holds TRK back until WAKE_DELAY edges have
        passed, whatever restarted the update; the wake's own timing and
-       every update's are unchanged (failure note 66).  The first LOAD of
+       every update's are unchanged (failure note 67).  The first LOAD of
        every whole-macro tester, at 0.3 us, met the case: that update's TRK
        now rises 20 ns later.  The step bench at tt gives the same figures
-       with either sequencer (failure note 66); the other whole-macro
+       with either sequencer (failure note 67); the other whole-macro
        benches have not been rerun since.
      - ``logic_bench``: 0 failures in 715,981 checks (715,295 against the
        model, 686 hand-written), with the direct check that TRK never rises
@@ -701,7 +702,83 @@ step seen on the same edge take the step's code.
        (``signoff sim`` of the copy); signoff's faults check passes with it.
        ``logic_reset``: 0 of 14 output bits unknown in 1,328 samples.
 
-7 Open
+7 The routed sequencer
+======================
+
+The sequencer RTL goes through the kit's stock OpenROAD flow by
+``flow/flow.py`` (the bench flow; ``make flow``), to the routed layout with
+the flow's SPEF extraction at nominal RC.  OpenSTA times it with one Liberty
+corner loaded a session (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5%
+derate, early and late.  Each figure below is from ``signoff sim
+signoff/robrail.toml flow --corner tt`` of commit 0c1c465 on the routed
+layout; a run of ``flow/flow.py`` on the same code and the signoff sim of
+commit bd7502d (comments changed only) gave the same figures.  The flow bench
+takes about 2 minutes 15 s and 3 CPU minutes on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - L3
+     - medium
+     - The stock flow repairs one Liberty corner, so the routed block can
+       miss setup at the slow corner or hold at the fast one.  Asynchronous
+       inputs timed against CLK give a slack that means nothing; left
+       unconstrained, they give no bound at all.
+     - CORNERS = slow fast with a hold margin of 0.1 ns.  The SDC: CLK at
+       50 MHz, LOAD and TCK as clocks of their own (100 ns), D 2 ns around
+       LOAD and TCK (the specification's window), TM and TDIR 10 ns before
+       TCK, synchroniser inputs and resets bounded by set_max_delay with no
+       hold check, and the LOAD and TCK domains into CLK bounded by one CLK
+       period.  The reason for each is beside it in the SDC.
+     - ``flow_setup``: 1.445 ns at slow (D into the step counter at TCK),
+       1.662 ns at fast.  ``flow_hold``: 0.305 ns at slow, 0.099 ns at fast
+       (LOAD's toggle flop into itself).
+   * - L4
+     - medium
+     - The router leaves spacing or antenna violations in the block.
+     - Routing tracks on the cells' grid (0.48 um across, 0.42 um up), a
+       global-route layer adjustment of 0.3, fillers without decaps.
+     - ``flow_route``: 0, the router's final count (it agrees with its
+       report) and check_antennas on the final database (0 nets, 0 pins).
+   * - L5
+     - medium
+     - F9 on the routed netlist: a decoded output pulses between states, or
+       changes away from a CLK edge, where the RTL cannot show it.
+     - Every output leaves a flop (F9).  The routed netlist runs under the
+       sequencer bench with the flow's SDF delays (each flop's reset-to-Q
+       arc from OpenSTA's delay calculation, failure note 71), and a monitor
+       allows each output bit one change in the 5 ns after a CLK rise, or
+       after EN or RSTN falls, and none elsewhere.
+     - ``gate_level_glitches``: 0 at the typical, slow and fast corners'
+       delays, in 675 output changes each; the latest change comes 1.77 /
+       2.84 / 1.19 ns after its edge.  The monitor's own tests (a pulse and
+       a late change counted, EN's fall allowed) are in ``tests/``.  A trial
+       copy with RST decoded from the state register (not committed) passed
+       the RTL bench and gave no glitch either: synthesis recodes the state
+       one-hot, and with its binary code kept, the state bits' skew is
+       narrower than the decode gates' delay.  So F9 holds on this netlist,
+       and no planted fault shows the monitor catching it in the flow.
+   * - L6
+     - low
+     - The bench checks the power-down state 2 ns after RSTN falls at the
+       start and 1 ns after in mid-update; the routed netlist needs up to
+       2.84 ns at the slow corner (two reset-to-Q arcs in series, the reset
+       synchroniser and then every output flop, and the output buffers).
+       The specification gives RSTN no time.
+     - None yet: the bench's waits are zero-delay times.  A wait of a few
+       nanoseconds after RSTN, or an RSTN path that resets the output flops
+       directly, would meet it.
+     - ``gate_level_bench``: 1 / 2 / 1 failed checks at the typical / slow /
+       fast corner (RSTN in mid-update at all three, the reset state as
+       well at slow); open.
+
+8 Open
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,

@@ -340,8 +340,8 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        every output with the reference model at every CLK edge
        (``logic_bench``, section 6).  The routed netlist under the
        same bench with SDF delays at the typical, slow and fast Liberty
-       corners and a glitch monitor (section 7, L5): ``gate_level_glitches``
-       0 / 0 / 0 in 675 output changes a corner.
+       corners and a glitch monitor (section 7, L5 and L6): ``gate_level_glitches``
+       0 / 0 / 0, and 0 failed checks in both parts of the bench.
    * - F10
      - medium
      - CI took 56 minutes on 8 cores; an update cost about 20 s of CPU.
@@ -738,7 +738,9 @@ takes about 2 minutes 15 s and 3 CPU minutes on 2 cores.
        period.  The reason for each is beside it in the SDC.
      - ``flow_setup``: 1.445 ns at slow (D into the step counter at TCK),
        1.662 ns at fast.  ``flow_hold``: 0.305 ns at slow, 0.099 ns at fast
-       (LOAD's toggle flop into itself).
+       (LOAD's toggle flop into itself).  On the RTL of commit a7bd29f, with
+       the wake fix of L1 (``flow/flow.py``): setup 1.602 / 1.727 ns, hold
+       0.306 / 0.100 ns.
    * - L4
      - medium
      - The router leaves spacing or antenna violations in the block.
@@ -756,8 +758,11 @@ takes about 2 minutes 15 s and 3 CPU minutes on 2 cores.
        allows each output bit one change in the 5 ns after a CLK rise, or
        after EN or RSTN falls, and none elsewhere.
      - ``gate_level_glitches``: 0 at the typical, slow and fast corners'
-       delays, in 675 output changes each; the latest change comes 1.77 /
-       2.84 / 1.19 ns after its edge.  The monitor's own tests (a pulse and
+       delays, in 675 output changes each in the hand-written bench and
+       26,630 in the reference bench; the latest change comes 2.13 / 3.43 /
+       1.44 ns after its edge (``flow/flow.py`` on the RTL of commit
+       a7bd29f, after the wake fix of L1; 1.77 / 2.84 / 1.19 ns on the
+       earlier RTL).  The monitor's own tests (a pulse and
        a late change counted, EN's fall allowed) are in ``tests/``.  A trial
        copy with RST decoded from the state register (not committed) passed
        the RTL bench and gave no glitch either: synthesis recodes the state
@@ -771,12 +776,15 @@ takes about 2 minutes 15 s and 3 CPU minutes on 2 cores.
        2.84 ns at the slow corner (two reset-to-Q arcs in series, the reset
        synchroniser and then every output flop, and the output buffers).
        The specification gives RSTN no time.
-     - None yet: the bench's waits are zero-delay times.  A wait of a few
-       nanoseconds after RSTN, or an RSTN path that resets the output flops
-       directly, would meet it.
-     - ``gate_level_bench``: 1 / 2 / 1 failed checks at the typical / slow /
-       fast corner (RSTN in mid-update at all three, the reset state as
-       well at slow); open.
+     - The asynchronous power-down gets a response time: 5 ns from RSTN's
+       or EN's fall to every output at its power-down value (ASYNC_NS in
+       both benches; the datasheet's pin timing).  The reference bench runs
+       on the routed netlist as well, and compares 5 ns after such a fall in
+       place of a falling CLK edge that comes sooner (failure note 72).
+     - ``gate_level_bench``: 0 failed checks at the typical, slow and fast
+       corners' delays, in the hand-written bench (686 checks) and the
+       reference bench (712,991), ``flow/flow.py`` on the RTL of commit
+       a7bd29f; the latest output change 3.43 ns after its edge at slow.
 
 8 Open
 ======

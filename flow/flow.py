@@ -22,7 +22,10 @@ FLOW_SRC  = ROOT / "flow"
 SOURCES   = ["config.mk", "robrail_seq.sdc", "make_tracks.tcl", "fastroute.tcl"]
 DESIGN    = "robrail_seq"
 GATES     = "robrail_seq_gates"
-BENCH     = ROOT / "tests" / "rtl" / "tb_robrail_seq.sv"
+RTL_TESTS = ROOT / "tests" / "rtl"
+# the logic bench's two parts, each at every corner's delays
+BENCHES   = {"seq": [RTL_TESTS / "tb_robrail_seq.sv"],
+             "ref": [RTL_TESTS / "robrail_ref.sv", RTL_TESTS / "tb_robrail_ref.sv"]}
 NUM_CORES = "2"
 
 # Liberty of each corner; slow and fast are judged, typ adds its SDF
@@ -88,7 +91,7 @@ def antenna_violations(text):
 
 def bench_result(text):
     """Passed and failed checks of the sequencer bench, and the glitch monitor."""
-    summary = re.findall(r"^(\d+) passed, (\d+) failed$", text, re.M)
+    summary = re.findall(r"^logic summary: failures = (\d+) checks = (\d+)$", text, re.M)
     if len(summary) != 1:
         raise ReportError(f"bench: {len(summary)} summary lines, expected 1")
     glitches = re.findall(r"^glitch_monitor: (\d+) glitches$", text, re.M)
@@ -103,8 +106,10 @@ def bench_result(text):
         raise ReportError("bench: no output ever changed")
     if re.search(r"SDF ERROR|SDF WARNING", text):
         raise ReportError("bench: the SDF was not read cleanly")
-    passed, failed = (int(n) for n in summary[0])
-    return {"passed": passed, "failed": failed, "glitches": int(glitches[0]),
+    failed, checks = (int(n) for n in summary[0])
+    if checks == 0 or failed > checks:
+        raise ReportError(f"bench: {failed} failures in {checks} checks")
+    return {"passed": checks - failed, "failed": failed, "glitches": int(glitches[0]),
             "changes": int(changes[0][0]), "latest_ns": float(changes[0][1])}
 
 
@@ -261,15 +266,20 @@ def main():
     for corner in GATE_AT:
         sdf = sdf_for_icarus(read(sta_dir / f"{corner}.sdf"), clear_arcs(sta_logs[corner]))
         (gate / f"{corner}.sdf").write_text(sdf)
-        vvp = gate / f"{corner}.vvp"
-        run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", f'-DGATE_SDF="{corner}.sdf"',
-             "-o", str(vvp), f"{GATES}.v", str(FLOW_SRC / "gate_shell.sv"),
-             str(FLOW_SRC / "glitch_monitor.sv"), str(cells / "sg13g2_stdcell.v"),
-             str(cells / "sg13g2_udp.v"), str(BENCH)], gate / f"{corner}.compile.log", gate)
-        run(["vvp", "-n", str(vvp)], gate / f"{corner}.log", gate)
-        runs[corner] = bench_result(read(gate / f"{corner}.log"))
-        if runs[corner]["latest_ns"] <= 0.0:
-            raise ReportError(f"gate level at {corner}: outputs change with no delay, SDF not applied")
+        for bench, files in BENCHES.items():
+            vvp = gate / f"{corner}_{bench}.vvp"
+            run(["iverilog", "-g2012", "-gspecify", "-ginterconnect",
+                 f'-DGATE_SDF="{corner}.sdf"', f"-DGATE_TOP=tb_robrail_{bench}",
+                 "-o", str(vvp), f"{GATES}.v", str(FLOW_SRC / "gate_shell.sv"),
+                 str(FLOW_SRC / "glitch_monitor.sv"), str(cells / "sg13g2_stdcell.v"),
+                 str(cells / "sg13g2_udp.v"), *map(str, files)],
+                gate / f"{corner}_{bench}.compile.log", gate)
+            run(["vvp", "-n", str(vvp)], gate / f"{corner}_{bench}.log", gate)
+            result = bench_result(read(gate / f"{corner}_{bench}.log"))
+            if result["latest_ns"] <= 0.0:
+                raise ReportError(f"gate level at {corner}: outputs change with no delay, "
+                                  "SDF not applied")
+            runs[corner, bench] = result
 
     # figures
     for corner in JUDGED:
@@ -281,12 +291,11 @@ def main():
     print(f"antenna_nets = {antenna_nets}")
     print(f"antenna_pins = {antenna_pins}")
     print(f"route_violations = {drc + antenna_nets}")
-    for corner in GATE_AT:
-        r = runs[corner]
-        print(f"gate_failures_{corner} = {r['failed']}")
-        print(f"gate_glitches_{corner} = {r['glitches']}")
-        print(f"gate_latest_{corner}_ns = {r['latest_ns']:.4f}")
-    print(f"gate_failures = {max(r['failed'] for r in runs.values())}")
+    for (corner, bench), r in runs.items():
+        print(f"gate_failures_{corner}_{bench} = {r['failed']}")
+        print(f"gate_glitches_{corner}_{bench} = {r['glitches']}")
+        print(f"gate_latest_{corner}_{bench}_ns = {r['latest_ns']:.4f}")
+    print(f"gate_failures = {max(sum(runs[c, b]['failed'] for b in BENCHES) for c in GATE_AT)}")
     print(f"gate_glitches = {max(r['glitches'] for r in runs.values())}")
     return 0
 

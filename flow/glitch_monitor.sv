@@ -6,13 +6,18 @@
 // (the asynchronous power-down), and never outside such a window.
 `timescale 1ns/1ps
 
+// the bench at the root: tb_robrail_seq unless GATE_TOP names another
+`ifndef GATE_TOP
+`define GATE_TOP tb_robrail_seq
+`endif
+
 module glitch_monitor;
 
     localparam realtime WINDOW = 5.0;   // ns, a quarter of the CLK period
 
-    wire [13:0] outs = {tb_robrail_seq.b, tb_robrail_seq.rst_n, tb_robrail_seq.trk,
-                        tb_robrail_seq.fn, tb_robrail_seq.fp, tb_robrail_seq.hold_n,
-                        tb_robrail_seq.pd_n};
+    wire [13:0] outs = {`GATE_TOP.b, `GATE_TOP.rst_n, `GATE_TOP.trk,
+                        `GATE_TOP.fn, `GATE_TOP.fp, `GATE_TOP.hold_n,
+                        `GATE_TOP.pd_n};
     logic [13:0] last;
     int          changes [14];
     realtime     opened = -1.0e9;
@@ -22,7 +27,7 @@ module glitch_monitor;
     realtime     latest   = 0.0;
 
 `ifdef GATE_SDF
-    initial $sdf_annotate(`GATE_SDF, tb_robrail_seq.dut.gates);
+    initial $sdf_annotate(`GATE_SDF, `GATE_TOP.dut.gates);
 `endif
 
     // windows
@@ -30,9 +35,9 @@ module glitch_monitor;
         opened = $realtime;
         foreach (changes[i]) changes[i] = 0;
     endtask
-    always @(posedge tb_robrail_seq.clk) open_window();
-    always @(negedge tb_robrail_seq.en)  open_window();
-    always @(negedge tb_robrail_seq.rstn) begin
+    always @(posedge `GATE_TOP.clk) open_window();
+    always @(negedge `GATE_TOP.en)  open_window();
+    always @(negedge `GATE_TOP.rstn) begin
         open_window();
         armed = 1'b1;
     end

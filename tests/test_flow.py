@@ -101,7 +101,8 @@ def test_bench_result_known():
     assert r["latest_ns"] == 1.102
 
 
-@pytest.mark.parametrize("cut", ["685 passed, 1 failed\n", "glitch_monitor: 0 glitches\n",
+@pytest.mark.parametrize("cut", ["logic summary: failures = 1 checks = 686\n",
+                                 "glitch_monitor: 0 glitches\n",
                                  "glitch_monitor: 675 changes, latest 1.1020 ns after its edge\n"])
 def test_bench_result_missing_line_fails(cut):
     text = case("flow_gate_typ.txt")
@@ -118,6 +119,10 @@ def test_bench_result_garbled_fails():
         flow.bench_result("SDF ERROR: x.sdf:8: Chosen value not defined.\n" + text)
     with pytest.raises(flow.ReportError):
         flow.bench_result(text.replace("675 changes", "0 changes"))
+    with pytest.raises(flow.ReportError):                       # no checks made
+        flow.bench_result(text.replace("checks = 686", "checks = 0"))
+    with pytest.raises(flow.ReportError):                       # two summaries
+        flow.bench_result(text + "logic summary: failures = 0 checks = 686\n")
 
 
 def test_clear_arcs_known():

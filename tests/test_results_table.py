@@ -47,3 +47,28 @@ def test_garbled_or_missing_input_fails(tmp_path):
         rt.read_values(write(tmp_path, HEAD))
     with pytest.raises(FileNotFoundError):
         rt.read_values(tmp_path / "absent.csv")
+
+
+def test_sources_of_decks_and_commands(tmp_path):
+    (tmp_path / "macro.sp").write_text("* m\n.include netlist/robrail.spice\n")
+    (tmp_path / "block.sp").write_text("* b\n.include ../cells/ampn.spice\n")
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "m"\ndeck = "macro.sp"\n'
+                      '[[bench]]\nname = "b"\ndeck = "block.sp"\n'
+                      '[[bench]]\nname = "logic"\ncommand = "x"\n')
+    assert rt.sources(config, tmp_path) == {"m": rt.MACRO, "b": "schematic",
+                                            "logic": "RTL in Icarus"}
+    config.write_text('[[bench]]\nname = "other"\ncommand = "x"\n')
+    with pytest.raises(ValueError, match="no source"):
+        rt.sources(config, tmp_path)
+
+
+def test_datasheet_row_names_its_source():
+    specs = [{"name": "a", "figure": "m.x", "max": 0.5, "min": -0.5, "unit": "LSB"},
+             {"name": "s", "figure": "m.y", "max": 0.25, "unit": "LSB", "stretch": True}]
+    values = {"a": {"tt": (0.1, "schematic"), "ff_hot": (-0.3, "schematic")}}
+    lines = rt.datasheet_table(specs, values, {"s"}, {"m": rt.MACRO}).splitlines()
+    assert lines[2] == f"| a | +-0.5 LSB | 0.1 |  | -0.3 | {rt.MACRO} |  |"
+    assert lines[3] == "| s | <= 0.25 LSB (stretch) |  |  |  | no figure | listed |"
+    with pytest.raises(ValueError, match="not in the configuration"):
+        rt.datasheet_table(specs, values, set(), {})

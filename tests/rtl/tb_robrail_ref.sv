@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 // The sequencer and robrail_ref run on the same inputs; every output is
-// compared once a CLK cycle, at the falling edge (mid-cycle), and 2 ns
+// compared once a CLK cycle, at the falling edge (mid-cycle), and ASYNC_NS
 // after each fall of EN or RSTN.  Direct checks beside the model: the
 // newest code on the plates after each update, FN and FP after each forced
 // update, and the rules of HOLD, RST and TRK at every sample.
@@ -21,6 +21,7 @@ module tb_robrail_ref;
     localparam int WAKE_DELAY   = 25;
     localparam int TRACK_CYCLES = 10;
     localparam int MARGIN       = 3;          // ns from a rising CLK edge
+    localparam int ASYNC_NS     = 5;          // RSTN or EN low to the power-down outputs, routed
     localparam int SPACING      = 100;        // ns, LOAD or TCK to the next
     localparam int SETTLE       = 45;         // cycles, request to a quiet sequencer
     localparam int RANDOM_STEPS = 3000;       // events of the random mix
@@ -91,14 +92,23 @@ module tb_robrail_ref;
         compare_one({where, " pd_n"},   pd_n,   r_pd_n);
     endtask
 
-    always @(negedge clk) if (comparing) compare("edge");
-    always @(negedge en)   if (comparing) begin #2 compare("EN fall"); end
-    always @(negedge rstn) if (comparing) begin #2 compare("RSTN fall"); end
+    // A falling CLK edge within ASYNC_NS of EN's or RSTN's fall finds a
+    // routed netlist still on its way to power-down; the compare ASYNC_NS
+    // after that fall takes its place.
+    realtime fell_at = -1.0e9;
+    always @(negedge en or negedge rstn) fell_at = $realtime;
+    always @(negedge clk) if (comparing && $realtime - fell_at >= ASYNC_NS) compare("edge");
+    always @(negedge en)   if (comparing) begin #(ASYNC_NS) compare("EN fall"); end
+    always @(negedge rstn) if (comparing) begin #(ASYNC_NS) compare("RSTN fall"); end
 
     // rules of the architecture, on the sequencer alone
     int since_pd = -1;        // CLK edges since PD fell
     always @(negedge clk) if (comparing) begin
         since_pd = (pd_n === 1'b1) ? since_pd + 1 : -1;
+        if ($realtime - fell_at >= ASYNC_NS) judge_rules();
+    end
+
+    task automatic judge_rules;
         check(pd_n === 1'b1 || (hold_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 &&
               b === 8'd0 && fn === 1'b0 && fp === 1'b0), "sleep values while PD is high");
         check(rst_n === 1'b1 || (hold_n === 1'b0 && b === 8'd0), "HOLD and VSS plates in RST");
@@ -106,7 +116,7 @@ module tb_robrail_ref;
         check(trk === 1'b0 || since_pd >= WAKE_DELAY,
               $sformatf("TRK %0d cycles after PD fell, before the trigger is biased", since_pd));
         check(!(fn === 1'b1 && fp === 1'b1), "FN and FP together");
-    end
+    endtask
 
     // ---------------------------------------------------------------- stimulus
 

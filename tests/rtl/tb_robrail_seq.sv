@@ -22,6 +22,7 @@ module tb_robrail_seq;
     // the sequencer's own counts, not overridden (its netlist has no parameters)
     localparam int RESET_CYCLES = 3;
     localparam int WAKE_RESET   = RESET_CYCLES + 1;
+    localparam int ASYNC_NS     = 5;    // RSTN or EN low to the power-down outputs, routed
 
     robrail_seq dut (.*);
 
@@ -130,7 +131,7 @@ module tb_robrail_seq;
 
         // reset: known outputs, sleep state
         #1 rstn = 0;
-        #2;
+        #(ASYNC_NS);
         check(pd_n === 1'b0 && rst_n === 1'b0 && trk === 1'b0 && b === 8'd0 && hold_n === 1'b0,
               "reset state is not power-down");
         #97 rstn = 1;
@@ -253,7 +254,7 @@ module tb_robrail_seq;
         end
 
         // RSTN in mid-update returns to power-down at once
-        pulse_load(8'd80); #60 rstn = 0; #1;
+        pulse_load(8'd80); #60 rstn = 0; #(ASYNC_NS);
         check(pd_n === 1'b0 && rst_n === 1'b0 && b === 8'd0, "RSTN: no power-down");
         #100 rstn = 1;
         expect_update(8'd0, 1'b1, 1'b0, 1'b0);

@@ -127,4 +127,4 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 69. **The sequencer bench refused the routed netlist.** Icarus stopped with "parameter RESET_CYCLES not found" because the bench sets the parameter and a netlist has none. Fix: `flow/gate_shell.sv`, a module with the RTL's name and parameters around the netlist (renamed robrail_seq_gates), which stops the run if a parameter differs from the value that the netlist was built with; the bench file is used unchanged.
 70. **Icarus could not read OpenSTA's SDF.** It reported "Invalid/malformed COND", "Chosen value not defined" for the header's min::max pairs, and a top cell of another name. Fix: the SDF is written with typical values, its COND entries (their unconditional IOPATH stays) and TIMINGCHECK blocks (Icarus runs no timing checks) are dropped, the header pairs get a typical value, the top cell is renamed; any SDF error or warning in the run log fails the bench.
 71. **Every reset-to-Q arc was zero in the SDF.** OpenSTA's write_sdf gives each flop's RESET_B to Q IOPATH as 0.0000, while its delay calculation gives 0.42 to 0.62 ns at slow on the same arcs. The first gate-level runs were too fast on every asynchronous path: 1 / 1 / 0 failed checks at typical / slow / fast in place of 1 / 2 / 1 (runs of `flow/flow.py` before and after the fix, on the same routed layout). Fix: `flow/sta.tcl` reports each flop's clear arc, and `flow/flow.py` writes those delays into the SDF; a flop without one fails the bench.
-72. **The bench's RSTN checks fail on the routed netlist.** The bench reads the power-down state 2 ns after RSTN falls at the start and 1 ns after in mid-update; RSTN reaches the outputs through two reset-to-Q arcs in series (the reset synchroniser's flop, then awake_n's buffer tree to every output flop) and the output buffers, up to 2.84 ns at slow (signoff sim of the flow bench at commit 0c1c465, routed layout). Glitches: none at any corner. Fix: none yet (design review L4).
+72. **The bench's RSTN checks fail on the routed netlist.** The bench reads the power-down state 2 ns after RSTN falls at the start and 1 ns after in mid-update; RSTN reaches the outputs through two reset-to-Q arcs in series (the reset synchroniser's flop, then awake_n's buffer tree to every output flop) and the output buffers, up to 2.84 ns at slow (signoff sim of the flow bench at commit 0c1c465, routed layout). Glitches: none at any corner. Fix: a response time of the asynchronous power-down, 5 ns from RSTN's or EN's fall to every output at its power-down value (ASYNC_NS in both benches, in the datasheet's pin timing), which the routed netlist meets with 2.16 ns to spare at slow; the reference bench, now also run on the routed netlist, compares 5 ns after such a fall in place of a falling CLK edge that comes sooner, since an edge compare inside that time reads the netlist on its way to power-down (83 / 106 / 9 false failures at typical / slow / fast before). Routed netlist of commit a7bd29f's RTL, `flow/flow.py` into build/flow: 0 failures in both benches at the three corners' delays, no glitch, the latest change 3.43 ns after its edge at slow.

@@ -9,6 +9,7 @@ $SIGNOFF_DIR, each a deck of its own through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST:
 
   cmim     each cap_cmim size of the array at 1 MHz, for its value at the corner
+  release  the extracted array's reset released through the level shifter: T_0
   charge   benches/charge.sp: the followers' input charge on T against T
   offset   each follower in unity gain, input swept over the supply (DC)
   trigger  the trigger's switching point with SELN low (VH) and high (VL), DC
@@ -101,6 +102,27 @@ def trigger_deck():
             ".dc Vin {0.65*vdd} {0.35*vdd} -0.5m",
             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "run",
             "wrdata trigger.txt v(in) v(uph) v(upl)", ".endc", ".end"]
+
+
+def release_deck():
+    return ["* robrail model: the top plate after the reset's release",
+            ".include sg13g2_inv_1.spice",
+            "Vvdd vdd_s 0 {vdd}",
+            "Rvdd vdd_s vdd 0.5",
+            "Vvddl vddl_s 0 {vddl}",
+            "Rvddl vddl_s vddl 0.5",
+            "* RST_N from the sequencer's 1.2 V side, through the shifter as in the macro",
+            "Vrn rn_s 0 pwl(0 0 100n 0 100.2n {vddl})",
+            "Rrn rn_s rn 50",
+            "Xls rn vdd rst_n rst vddl vdd 0 lshift",
+            "Xcw rst 0 cparasitic c=10f",
+            "* every bottom plate at VSS",
+            "Xarray t x rst 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 array",
+            ".option method=gear reltol=1e-4",
+            ".control", "set num_threads=1", "tran 0.1n 300n",
+            "meas tran released find v(t) at=300n",
+            "meas tran reset find v(t) at=90n",
+            'echo "released = $&released"', 'echo "reset = $&reset"', ".endc", ".end"]
 
 
 def macro_deck(header, netlist):
@@ -256,15 +278,21 @@ def main(argv):
 
         # block runs one after another beside the macro
         logs = {}
-        for name, lines in (("cmim", cmim_deck(sizes)), ("charge", charge_deck()),
+        (folder / "release").mkdir(parents=True, exist_ok=True)
+        (folder / "release" / "sg13g2_inv_1.spice").write_text(kit_cell("sg13g2_inv_1"))
+        for name, lines in (("cmim", cmim_deck(sizes)), ("release", release_deck()),
+                            ("charge", charge_deck()),
                             ("offset", offset_deck()), ("trigger", trigger_deck())):
             logs[name] = finish(start(folder, name, lines, header, netlist))
 
         charge, c_follower = follower_charge(folder, vdd)
         offset_n, offset_p = offsets(folder, vdd)
         vl, vh = thresholds(folder, vdd)
+        released = printed(logs["release"], "released")
+        if abs(printed(logs["release"], "reset")) > 1e-3 or abs(released) > 0.05 * vdd:
+            raise BenchError(f"release: T at {released} V after the reset, not near VSS")
         model = Model(capacitors, cmim_values(logs["cmim"], sizes), charge, offset_n, offset_p,
-                      vl, vh, vdd, temp=temp, c_follower=c_follower)
+                      vl, vh, vdd, temp=temp, c_follower=c_follower, released=released)
 
         steps, handovers = model.dnl()
         if handovers.size != 1:
@@ -273,7 +301,7 @@ def main(argv):
         noise = model.ktc_noise()
         result = {"dnl_lsb": worst(steps), "handover_code_up": handovers[0],
                   "vl_v": vl, "vh_v": vh, "c_pt_ff": c_pt * 1e15, "c_px_ff": c_px * 1e15,
-                  "c_follower_ff": c_follower * 1e15,
+                  "c_follower_ff": c_follower * 1e15, "t_released_mv": released * 1e3,
                   "ktc_estimate_uv": noise * 1e6, "ktc_estimate_lsb": noise / (vdd / 256)}
         model_inl = model.inl()
         result["model_inl_lsb"] = worst(model_inl)

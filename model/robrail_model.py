@@ -5,17 +5,19 @@
 
 The array's capacitors are read from its netlist (the extracted array).  From
 the reset (T, X and every bottom plate at VSS, RST high) to the code, the
-charge on the floating nodes T and X is conserved:
+charge on the floating nodes T and X is conserved from the reset's release
+(T at T_0, a block run, with RST's coupling and the switch's channel charge):
 
-    C_TT T - C_TX X + q_f(T) = Q_T(code)
-   -C_TX T + C_XX X          = Q_X(code)
+    C_TT (T - T_0) - C_TX (X - X_0) + q_f(T) - q_f(T_0) = Q_T(code)
+   -C_TX (T - T_0) + C_XX (X - X_0)                     = Q_X(code)
 
 C_TT and C_XX are the sums of every capacitance on T and on X (C_TX included),
 C_TX the capacitance between them (C_a and wiring), Q_T and Q_X the sums of
 C times the voltage step of each other node, and q_f(T) the followers' input
 charge taken from T (a block run).  Eliminating X:
 
-    C_eff T + q_f(T) = Q_T + (C_TX / C_XX) Q_X,   C_eff = C_TT - C_TX^2 / C_XX
+    C_eff T + q_f(T) = C_eff T_0 + q_f(T_0) + Q_T + (C_TX / C_XX) Q_X
+    C_eff = C_TT - C_TX^2 / C_XX
 
 OUT is T plus the offset of the follower that drives the code, chosen by the
 trigger's thresholds on the way up.  The reset's kT/C noise is an estimate
@@ -34,7 +36,7 @@ BOLTZMANN = 1.380649e-23
 CODES = np.arange(256)
 MAJOR_CODES = np.array([8] + list(range(24, 256, 16)))
 MISMATCH = 0.01           # cap_cmim: sigma 1% over sqrt(area in um2)
-STATIC = {"vdd", "vref", "vss", "0"}
+STATIC = {"vdd", "vref", "vss", "0", "rst"}    # rst: low from the release on
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -133,8 +135,6 @@ def node_step(node, code, vdd, vref):
     if bit:
         on = (code >> int(bit.group(2))) & 1
         return vdd * on if bit.group(1) == "b" else -vdd * on
-    if node == "rst":
-        return -vdd * np.ones_like(code, dtype=float)
     if node in STATIC:
         return np.zeros_like(code, dtype=float)
     raise ModelError(f"T or X meets node {node}, whose voltage the model does not know")
@@ -212,9 +212,9 @@ class Curve:
         return np.where(x > self.x[-1], self.y[-1] + self.high[0] * (x - self.x[-1]), y)
 
 
-def top_plate(network, codes, vdd, vref, charge):
+def top_plate(network, codes, vdd, vref, charge, released=0.0):
     """T for each code: C_eff T + q_f(T) = drive, by fixed-point iteration."""
-    drive = network.drive(codes, vdd, vref)
+    drive = network.drive(codes, vdd, vref) + network.c_eff * released + charge(released)
     top = drive / network.c_eff
     for _ in range(50):
         new = (drive - charge(top)) / network.c_eff
@@ -242,13 +242,13 @@ class Model:
     """The whole output: array, followers' charge and offsets, thresholds."""
 
     def __init__(self, capacitors, cmim_farads, charge, offset_n, offset_p, vl, vh, vdd,
-                 vref=None, temp=25.0, c_follower=0.0):
+                 vref=None, temp=25.0, c_follower=0.0, released=0.0):
         self.capacitors, self.cmim_farads = capacitors, cmim_farads
         self.charge, self.offset_n, self.offset_p = charge, offset_n, offset_p
         self.vl, self.vh, self.vdd = vl, vh, vdd
         self.vref = vdd if vref is None else vref
         self.lsb = vdd / 256
-        self.temp, self.c_follower = temp, c_follower
+        self.temp, self.c_follower, self.released = temp, c_follower, released
         missing = [size for size in cmim_sizes(capacitors) if size not in cmim_farads]
         if missing:
             raise ModelError(f"no cap_cmim value for sizes {missing}")
@@ -256,7 +256,8 @@ class Model:
 
     def output(self, codes, network=None):
         """(OUT, T, on_ampn) for codes applied in the given order."""
-        top = top_plate(network or self.network, codes, self.vdd, self.vref, self.charge)
+        top = top_plate(network or self.network, codes, self.vdd, self.vref, self.charge,
+                        self.released)
         out_p, out_n = top + self.offset_p(top), top + self.offset_n(top)
         on_ampn = drivers(out_p, out_n, self.vl, self.vh)
         return np.where(on_ampn, out_n, out_p), top, on_ampn

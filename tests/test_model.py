@@ -43,10 +43,10 @@ def flat(value=0.0):
     return Curve(np.linspace(-1, 5, 61), np.full(61, value))
 
 
-def model(c_a_scale=1.0, charge=None):
+def model(c_a_scale=1.0, charge=None, released=0.0):
     text, cmim = netlist(c_a_scale)
     return Model(read_array(text), cmim, charge or flat(), flat(), flat(), 0.44 * VDD,
-                 0.53 * VDD, VDD)
+                 0.53 * VDD, VDD, released=released)
 
 
 def carry_dnl(c_a_scale):
@@ -68,6 +68,12 @@ def test_ideal_array_is_code_over_256():
     assert list(handovers) == [136]
 
 
+def test_release_level_shifts_every_code():
+    top = model(released=-2e-3).output(CODES)[1]
+    assert top == pytest.approx(CODES * LSB - 2e-3, abs=1e-12)
+    assert np.max(np.abs(model(released=-2e-3).inl())) < 1e-9
+
+
 def test_c_a_error_gives_its_carry_dnl():
     for scale in (1.05, 0.95):
         steps = model(scale).dnl()[0]
@@ -80,11 +86,12 @@ def test_c_a_error_gives_its_carry_dnl():
 
 def test_follower_charge_bends_the_top_plate():
     quadratic = Curve(np.linspace(-1, 5, 601), 5e-15 * np.linspace(-1, 5, 601) ** 2)
-    top = model(charge=quadratic).output(CODES)[1]
+    top = model(charge=quadratic, released=-2e-3).output(CODES)[1]
     c_eff = 16 * C_U
+    start = c_eff * -2e-3 + 5e-15 * 4e-6
     for code in (64, 255):
         t = top[code]
-        assert c_eff * t + 5e-15 * t ** 2 == pytest.approx(c_eff * code * LSB, rel=1e-9)
+        assert c_eff * t + 5e-15 * t ** 2 == pytest.approx(start + c_eff * code * LSB, rel=1e-9)
 
 
 def test_ktc_noise_of_the_ideal_array():

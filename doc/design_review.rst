@@ -621,7 +621,90 @@ one.  The CPU total is over the budget of about 200 CPU minutes (CI's machine
 may have 2 cores and CI has 120 minutes), and is listed in
 ``signoff/pending`` (``budget_run_time``) with its attempts.
 
-6 Open
+6 Model and its planted fault
+=============================
+
+The model (``model/robrail_model.py``) solves the charge equations of T and X
+from the extracted array's capacitors, with the followers' input charge on T,
+their offsets, the trigger's thresholds and T after the reset's release, each
+from a block run that the model bench makes at the corner.  The table keeps
+the cases found while it was built.  Its figures are from ``signoff sim
+signoff/robrail.toml model`` (and ``model_alone``) at tt / ss_cold / ff_hot of
+commit 35fcff2: model figures from the extracted array's capacitors and the
+schematic followers and trigger, transistor figures from the macro with the
+extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - M1
+     - high
+     - The followers' input charge on T departs from its straight line by
+       41 / 33 / 48 fC (charge bench), about 0.1 LSB of INL, which a model of
+       the capacitors alone cannot give.
+     - q_f(T) from the charge deck at the corner enters the charge equation
+       of T; the straight-line part is printed as the followers' share of
+       C_pT (79.3 / 79.9 / 84.1 fF).
+     - ``model_agreement``: 0.010 / 0.008 / 0.017 LSB (limit 0.2) over
+       codes 8, 24 to 248; model INL 0.053 / 0.038 / 0.078 LSB against
+       the transistors' 0.043 / 0.033 / -0.073 LSB.
+   * - M2
+     - medium
+     - ampp's OUT at code 136 lies within 3 mV of VH at ff_hot, so a
+       threshold taken on a ramp (the window bench's comes out up to 6 mV
+       late, by its own deck's account) or a T that starts at VSS puts the
+       handover on the wrong code (failure note 66).
+     - The trigger's switching points come from a DC sweep with SELN held
+       low (VH) and high (VL); T starts from the reset's release, a block run
+       of the extracted array through the level shifter (-1.99 / -1.52 /
+       -2.59 mV).
+     - Model bench: handover at code 136 / 136 / 137 on the way up, the
+       handover bench's codes; VH 1.750 / 1.590 / 1.910 V.
+   * - M3
+     - high
+     - C_term drawn as a whole unit, the textbook termination (planted fault
+       ``cterm_whole_unit``): X carries 2 pF more, each carry into a multiple
+       of 16 steps about 0.9 LSB too far and code 255 sits about 0.9 LSB
+       lower.  The major deck's codes (16 k + 8) do not see it, nor do the
+       top and bottom windows, which hold no carry.
+     - None in the design (a planted fault); C_term stays the smallest MIM.
+     - Faults ``cterm_whole_unit_model`` (``model_dnl`` 0.877 / 0.874 /
+       0.881 LSB, limit 0.5) and ``cterm_whole_unit_top``
+       (``fullscale_error`` -1.105 / -0.981 / -1.246 LSB, limit 1; caught at
+       tt and ff_hot), each from ``signoff sim`` on a copy of that commit's
+       circuits with the patch and the array drawn and extracted again;
+       ``tests/test_model.py`` checks the carry DNL of a known C_a error.
+   * - M4
+     - medium
+     - The every-code sweeps run at tt alone and the carry bench holds a
+       follower at the multiples of 16, so no transistor run covers every
+       step at ss_cold and ff_hot.
+     - The project's own row ``model_dnl``: the model's DNL of every step
+       from 0 up to 255 without mismatch, handover excluded.
+     - ``model_dnl`` -0.070 / -0.051 / -0.123 LSB (limit 0.5), the step from
+       code 0, where ampp's offset rises near VSS.  ``array_dnl_mismatch``,
+       the same with cap_cmim mismatch (worst of 400 samples, seed 1):
+       0.076 / 0.076 / 0.123 LSB (stretch limit 0.25), 0.006 / 0.025 /
+       0.001 LSB past the nominal worst step.
+   * - M5
+     - low
+     - ngspice's devices are silent in transient, so no run shows the
+       reset's kT/C noise.
+     - An estimate, sqrt(kT [C^-1]_TT) from the capacitance matrix of T and
+       X, printed and kept out of the INL.
+     - Model bench: 11.3 / 9.5 / 13.8 uV, under 0.001 LSB.
+
+The model bench costs about 4 CPU minutes a corner, 229 s of it the macro at
+the 16 codes; ``model_alone`` about 8 s.  The two fault entries each draw and
+extract the array again and rerun their row at every corner.
+
+7 Open
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,

@@ -69,7 +69,9 @@ The table is written by `tools/results_table.py` from the `spec/values.csv` of a
 `signoff run signoff/robrail.toml`; it is not typed by hand. The followers, trigger, select,
 bias and shifters are simulated from their schematics and the array from its extracted layout,
 with the sequencer RTL under d_cosim, at tt (3.3 V, 25 C), ss_cold (3.0 V, -40 C) and ff_hot
-(3.6 V, 125 C). The Python model is not built, so no figure comes from it. A row marked open
+(3.6 V, 125 C). The model rows (model_agreement, array_dnl_mismatch and the project's own
+model_dnl) were added after that run, so the table holds no figure of the Python model; their
+figures from signoff sim runs are in the design review record (section 6). A row marked open
 stands in `signoff/pending` with its best figure and its attempts; only signoff's own last line,
 SIGNOFF PASS, signs a configuration off.
 

@@ -115,3 +115,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 64. **Newton iterates far past the rails at the decision.** A copy of the kit's MOS model compiled with OpenVAF, with a print of every terminal voltage over 10 V, shows at each stop, and at many decisions that recover, iterates of hundreds of volts: first 660 V on o2, the series node of the trigger's output NOR (UP = NOR(n4, PD)), then kilovolts to megavolts in select's gates, until a NaN. With n4 high, o2 sat between two PMOS devices that were off or nearly so, held by leakage alone, and n4's fall switched it hard from rest within one time step; the kit's model through OSDI has no limiting of a Newton step, which SPICE's own MOS models have. Fix: PD's device at VDD and n4's next to UP, so that o2 is held at VDD whenever the trigger is on (xpdo keeps it in power-down). Window bench, 16 runs with the step placement moved: ff_hot_slowpass 4 to 0 stops with the committed options and 13 to 2 with chgtol 1e-13, tt 4 to 1; major at tt and top at ss_cold ran through (signoff sim, copy of commit 1db2d31; schematic followers, trigger and select, extracted array). Not fixed: the remaining iterates start at UP and in select's gates when UP switches, the window bench still stops at ff_hot_3v0, sf_cold and tt (single runs), and with chgtol 1e-13 major at tt and handover at ff_hot stopped; a capacitor on UP, a step limit of 1 or 2 ns, or TRK's phase moved by 0.5 us did not remove the stops.
 65. **A release charge that follows the corner (trial, not merged).** In place of ampn's 50 fF from x to ENAB, the capacitor's far plate was switched between VDD (parked) and nr, a 1/20 replica of xmp's gate at one bias unit held by 800 fF (enabled), so the charge it returns is C times xmp's own VSG rather than C times the supply. Handover bench (signoff sim of commit 0834af2, which is not on main; schematic followers, trigger and select, extracted array): with 200 / 260 / 320 fF the worst excursion was 2.63 / 1.90 / 1.88 LSB at tt, 3.37 / 2.30 / 2.30 LSB at ss_cold and 2.79 / 2.82 / 2.78 LSB at ff_hot, against 1.88 / 2.29 / 4.14 LSB on main (CI run of commit 419a0e5). With 260 fF, ampn's releases at ff_hot went from +3.6 / -3.2 LSB to +0.3 / -2.5 LSB, and the worst figures at ss_cold and ff_hot are now ampp's releases (2.29 LSB over at ss_cold, 2.81 LSB under at ff_hot). The handover update at ff_hot still dips 2.8 LSB. The step bench with 200 fF gave 1.50 / 1.61 / 1.54 LSB. A slow pull of the plate back to VDD at the park (0.3/6 um) made tt and ss_cold worse (2.4 and 3.8 LSB). Not merged: ampp needs the same change, and the variant has not been through CI.
 
+
+## Model
+
+66. **The model handed over one code early at ff_hot.** The first cut of the model started T at VSS after the reset and gave code 136 to ampn at ff_hot, where the macro hands over at 137 (handover bench), so its INL at code 136 was 0.078 LSB off the transistors' (signoff sim of the model bench at ff_hot; INL difference 0.010 and 0.008 LSB at tt and ss_cold). ampp's OUT at code 136 lies within 3 mV of VH there, and the macro's T starts a few mV below VSS, from the reset switch's channel charge and RST's coupling at the release. Fix: a block run of the extracted array with its reset released through the level shifter gives T after the release (-1.99 / -1.52 / -2.59 mV at tt / ss_cold / ff_hot), and the model starts from it. It then hands over at codes 136 / 136 / 137, as the handover bench does, and the largest INL difference at ff_hot is 0.017 LSB (signoff sim of the model bench, extracted array).

@@ -3,10 +3,10 @@
 #------------------------------------------------------------------------------
 """Python model of robrail's output against its code.
 
-The array's capacitors are read from its netlist (the extracted array).  From
-the reset (T, X and every bottom plate at VSS, RST high) to the code, the
-charge on the floating nodes T and X is conserved from the reset's release
-(T at T_0, a block run, with RST's coupling and the switch's channel charge):
+The array's capacitors are read from its netlist (the extracted array).  The
+reset holds T, X and every bottom plate at VSS; once it is released, T sits at
+T_0 (a block run: RST's coupling and the switch's channel charge), and from
+there to the code the charge on the floating nodes T and X is conserved:
 
     C_TT (T - T_0) - C_TX (X - X_0) + q_f(T) - q_f(T_0) = Q_T(code)
    -C_TX (T - T_0) + C_XX (X - X_0)                     = Q_X(code)
@@ -146,14 +146,11 @@ class Network:
     def __init__(self, capacitors, values):
         self.c_t, self.c_x, self.c_tx = {}, {}, 0.0
         for capacitor, value in zip(capacitors, values):
-            ends = {capacitor.a, capacitor.b}
-            if ends == {"t", "x"}:
+            a, b = capacitor.a, capacitor.b
+            if {a, b} == {"t", "x"}:
                 self.c_tx += value
-            elif "t" in ends or "x" in ends:
-                node = "t" if "t" in ends else "x"
-                other = (ends - {node}).pop() if len(ends) == 2 else node
-                if other == node:
-                    continue
+            elif a != b and (a in ("t", "x") or b in ("t", "x")):
+                node, other = (a, b) if a in ("t", "x") else (b, a)
                 side = self.c_t if node == "t" else self.c_x
                 side[other] = side.get(other, 0.0) + value
         if not self.c_t or not self.c_x or self.c_tx <= 0:

@@ -171,3 +171,16 @@ def test_bench_figures_must_be_printed():
         bench.crossing(x, np.zeros(11), 0.5)
     with pytest.raises(bench.BenchError):
         bench.crossing(x, np.abs(x - 0.5), 0.2)
+
+
+def test_bench_fails_on_a_netlist_without_the_array(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ampn INP INN OUT\n.ends ampn\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "h")),
+                        ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_VDD", "3.3"),
+                        ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(name, value)
+    assert bench.main(["model.py", "alone"]) == 1
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert bench.main(["model.py", "alone"]) == 1
+    assert bench.main(["model.py", "other"]) == 2

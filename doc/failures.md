@@ -128,3 +128,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 70. **Icarus could not read OpenSTA's SDF.** It reported "Invalid/malformed COND", "Chosen value not defined" for the header's min::max pairs, and a top cell of another name. Fix: the SDF is written with typical values, its COND entries (their unconditional IOPATH stays) and TIMINGCHECK blocks (Icarus runs no timing checks) are dropped, the header pairs get a typical value, the top cell is renamed; any SDF error or warning in the run log fails the bench.
 71. **Every reset-to-Q arc was zero in the SDF.** OpenSTA's write_sdf gives each flop's RESET_B to Q IOPATH as 0.0000, while its delay calculation gives 0.42 to 0.62 ns at slow on the same arcs. The first gate-level runs were too fast on every asynchronous path: 1 / 1 / 0 failed checks at typical / slow / fast in place of 1 / 2 / 1 (runs of `flow/flow.py` before and after the fix, on the same routed layout). Fix: `flow/sta.tcl` reports each flop's clear arc, and `flow/flow.py` writes those delays into the SDF; a flop without one fails the bench.
 72. **The bench's RSTN checks fail on the routed netlist.** The bench reads the power-down state 2 ns after RSTN falls at the start and 1 ns after in mid-update; RSTN reaches the outputs through two reset-to-Q arcs in series (the reset synchroniser's flop, then awake_n's buffer tree to every output flop) and the output buffers, up to 2.84 ns at slow (signoff sim of the flow bench at commit 0c1c465, routed layout). Glitches: none at any corner. Fix: a response time of the asynchronous power-down, 5 ns from RSTN's or EN's fall to every output at its power-down value (ASYNC_NS in both benches, in the datasheet's pin timing), which the routed netlist meets with 2.16 ns to spare at slow; the reference bench, now also run on the routed netlist, compares 5 ns after such a fall in place of a falling CLK edge that comes sooner, since an edge compare inside that time reads the netlist on its way to power-down (83 / 106 / 9 false failures at typical / slow / fast before). Routed netlist of commit a7bd29f's RTL, `flow/flow.py` into build/flow: 0 failures in both benches at the three corners' delays, no glitch, the latest change 3.43 ns after its edge at slow.
+
+## Model
+
+73. **The model handed over one code early at ff_hot.** The first cut of the model started T at VSS after the reset and gave code 136 to ampn at ff_hot, where the macro hands over at 137 (handover bench), so its INL at code 136 was 0.078 LSB off the transistors' (signoff sim of the model bench at ff_hot; INL difference 0.010 and 0.008 LSB at tt and ss_cold). ampp's OUT at code 136 lies within 3 mV of VH there, and the macro's T starts a few mV below VSS, from the reset switch's channel charge and RST's coupling at the release. Fix: a block run of the extracted array with its reset released through the level shifter gives T after the release (-1.99 / -1.52 / -2.59 mV at tt / ss_cold / ff_hot), and the model starts from it. It then hands over at codes 136 / 136 / 137, as the handover bench does, and the largest INL difference at ff_hot is 0.017 LSB (signoff sim of the model bench, extracted array).

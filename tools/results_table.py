@@ -99,6 +99,7 @@ def table(specs, values, pending):
 MACRO = "schematic leaves, extracted array"
 COMMAND_SOURCES = {"sweep_up": MACRO, "sweep_down": MACRO,
                    "model": "model against transistors (" + MACRO + ")",
+                   "model_alone": "model (schematic block runs, extracted array)",
                    "logic": "RTL in Icarus",
                    "flow": "routed netlist (OpenROAD)"}
 

@@ -103,6 +103,8 @@ plots:
 	  $(PYTHON) benches/post/plots.py $$bench $(RUN)/$$bench/tt 3.3 && \
 	  cp $(RUN)/$$bench/tt/$$bench.png doc/plots/ || exit 1; \
 	done
+	$(PYTHON) benches/post/plots.py model_dnl $(RUN)/model/tt 3.3 $(RUN)/sweep_up/tt
+	cp $(RUN)/model/tt/model_dnl.png $(RUN)/model/tt/model_inl.png doc/plots/
 
 # the sequencer through the stock OpenROAD flow, timed and simulated at gate
 # level, into build/flow (signoff runs it as the bench flow)

@@ -33,8 +33,9 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import figures                                    # noqa: E402
+import plots                                      # noqa: E402
 from measure import MeasureError, read_wrdata, report, worst  # noqa: E402
-from robrail_model import MAJOR_CODES, Curve, Model, ModelError, cmim_sizes, read_array  # noqa: E402
+from robrail_model import CODES, MAJOR_CODES, Curve, Model, ModelError, cmim_sizes, read_array  # noqa: E402
 from stim import schedule                         # noqa: E402
 from sweep import failures, kit_cell              # noqa: E402
 
@@ -303,6 +304,9 @@ def main(argv):
                   "vl_v": vl, "vh_v": vh, "c_pt_ff": c_pt * 1e15, "c_px_ff": c_px * 1e15,
                   "c_follower_ff": c_follower * 1e15, "t_released_mv": released * 1e3,
                   "ktc_estimate_uv": noise * 1e6, "ktc_estimate_lsb": noise / (vdd / 256)}
+        out, top, on_ampn = model.output(CODES)
+        np.savetxt(folder / "model_levels.txt", np.column_stack([CODES, out, top, on_ampn]),
+                   fmt=["%d", "%.7e", "%.7e", "%d"], header="code out_v t_v ampn")
         model_inl = model.inl()
         result["model_inl_lsb"] = worst(model_inl)
         result.update({f"model_inl_{c}_lsb": v for c, v in zip(MAJOR_CODES, model_inl)})
@@ -318,6 +322,7 @@ def main(argv):
             result["inl_diff_lsb"] = agreement(model_inl, macro_inl)
             result["macro_inl_lsb"] = macro_figures["inl_lsb"]
             result.update({f"macro_inl_{c}_lsb": v for c, v in zip(MAJOR_CODES, macro_inl)})
+            plots.model_inl(folder, MAJOR_CODES, model_inl, macro_inl)
         report(result)
     except (BenchError, MeasureError, ModelError, OSError) as error:
         print(f"model.py {mode}: {error}", file=sys.stderr)

@@ -56,3 +56,28 @@ def test_missing_waveform_fails(tmp_path):
 def test_main_fails_on_missing_folder(tmp_path):
     assert plots.main(["plots.py", "step", str(tmp_path / "none"), "3.3"]) == 1
     assert plots.main(["plots.py", "nobench"]) == 2
+
+
+def test_model_inl_plot_written(tmp_path):
+    codes = list(range(8, 249, 16))
+    out = plots.model_inl(tmp_path, codes, np.zeros(16), np.linspace(0, 0.1, 16))
+    assert out.exists() and out.stat().st_size > 5000
+
+
+def test_model_levels_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        plots.read_model_levels(tmp_path)
+    (tmp_path / "model_levels.txt").write_text("# code out_v t_v ampn\n0 0.0 0.0 0\n1 x 0.0 0\n")
+    with pytest.raises(MeasureError):
+        plots.read_model_levels(tmp_path)
+    rows = "".join(f"{c} {c * VDD / 256:.6e} 0 0\n" for c in range(255))
+    (tmp_path / "model_levels.txt").write_text(rows)
+    with pytest.raises(MeasureError, match="codes 0 to 255"):
+        plots.read_model_levels(tmp_path)
+
+
+def test_model_levels_read_back(tmp_path):
+    rows = "".join(f"{c} {c * VDD / 256:.7e} 0 {int(c >= 136)}\n" for c in range(256))
+    (tmp_path / "model_levels.txt").write_text("# code out_v t_v ampn\n" + rows)
+    out, on_ampn = plots.read_model_levels(tmp_path)
+    assert out[128] == pytest.approx(VDD / 2) and on_ampn.sum() == 120

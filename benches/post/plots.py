@@ -150,6 +150,53 @@ def handover(folder, vdd):
     return save(figure, folder / "handover.png")
 
 
+def model_inl(folder, codes, model, macro):
+    """The model's INL against the transistors' at the major deck's codes."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(codes, macro, "o-", ms=4, lw=0.9, label="transistors (macro)")
+    axis.plot(codes, model, "s--", ms=4, lw=0.9, label="model")
+    axis.set_xlabel("code")
+    axis.set_ylabel("INL (LSB), line through 8 and 248")
+    axis.set_title(f"largest difference {np.max(np.abs(np.asarray(model) - macro)):.3f} LSB")
+    axis.legend(fontsize=8)
+    axis.grid(True, lw=0.3)
+    return save(figure, folder / "model_inl.png")
+
+
+def read_model_levels(folder):
+    path = folder / "model_levels.txt"
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}")
+    if table.shape[1] != 4 or not np.array_equal(table[:, 0], np.arange(256)):
+        raise MeasureError(f"{path}: expected codes 0 to 255 with OUT, T and the driver")
+    return table[:, 1], table[:, 3].astype(bool)
+
+
+def model_dnl(model_folder, vdd, sweep_folder):
+    """The model's DNL of every step up against the transistors' (sweep_up)."""
+    out, on_ampn = read_model_levels(model_folder)
+    lsb = vdd / 256
+    model_steps = np.diff(out) / lsb - 1.0
+    codes, levels, steps, _ = sweep_levels(sweep_folder, vdd, "up")
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.step(codes[1:], steps, where="mid", lw=0.8, label="transistors (sweep up)")
+    axis.step(np.arange(1, 256), model_steps, where="mid", lw=0.8, ls="--", label="model")
+    handover = np.nonzero(np.diff(on_ampn.astype(int)))[0]
+    for code in handover + 1:
+        axis.axvline(code, color="grey", ls=":", lw=0.8)
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_xlim(0, 255)
+    axis.set_title("every step up; dotted: the model's handover")
+    axis.legend(fontsize=8)
+    axis.grid(True, lw=0.3)
+    return save(figure, model_folder / "model_dnl.png")
+
+
 PLOTS = {"sweep_up": lambda f, v: sweep(f, v, "up"),
          "sweep_down": lambda f, v: sweep(f, v, "down"),
          "step": step, "wake": wake, "handover": handover}
@@ -157,8 +204,17 @@ PLOTS = {"sweep_up": lambda f, v: sweep(f, v, "up"),
 
 def main(argv):
     import os
+    if len(argv) == 5 and argv[1] == "model_dnl":
+        try:
+            print(f"plots.py: {model_dnl(Path(argv[2]), float(argv[3]), Path(argv[4]))}",
+                  file=sys.stderr)
+        except (MeasureError, ValueError, OSError) as error:
+            print(f"plots.py model_dnl: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) not in (2, 4) or argv[1] not in PLOTS:
-        print(f"usage: plots.py {{{'|'.join(PLOTS)}}} [FOLDER VDD]", file=sys.stderr)
+        print(f"usage: plots.py {{{'|'.join(PLOTS)}}} [FOLDER VDD]\n"
+              "       plots.py model_dnl MODEL_FOLDER VDD SWEEP_FOLDER", file=sys.stderr)
         return 2
     try:
         if len(argv) == 4:

@@ -81,7 +81,7 @@ xsy   y    ENA  na   VDD sg13_hv_pmos w=1u l=0.5u         $ y held at the replic
 * charge from x and y and the class-AB pair first turns on the small output
 * device (xmp), which pulls OUT the wrong way by 40 to 80 mV. The enable
 * edge of the same moment returns that charge through these capacitors.
-xcmx  x    pl   cap_cmim w=9.95u l=9.95u                   $ 150 fF: its plate swings from VSS to nr, xmn's own VGS, so the charge follows the gate's
+xcmx  x    pl   cap_cmim w=8.1u l=8.1u                     $ 100 fF: its plate swings from VSS to nr, xmn's own VGS, so the charge follows the gate's
 xpln  pl   ENAB VSS  VSS sg13_hv_nmos w=1u l=0.45u          $ plate to VSS while parked
 xplq  pl   ENA  nr   VSS sg13_hv_nmos w=1u l=0.45u          $ plate to the replica while enabled
 xplr  pl   ENAB nr   VDD sg13_hv_pmos w=2u l=0.4u           $ PMOS half
@@ -89,7 +89,7 @@ xmr   nr   nr   VSS  VSS sg13_hv_nmos w=10.4u l=0.5u ng=2   $ 1/20 replica of xm
 xmrs  nr   VBP  VDD  VDD sg13_hv_pmos w=4u l=4u             $ 1 unit, 2 uA
 xcr   nr   VSS  cap_cmim w=23u l=23u                        $ 800 fF holds nr while the plate joins it
 xpdr  nr   PD   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u        $ replica to VSS in power-down, minimum size
-xcmy  y    ENAB cap_cmim w=2.58u l=2.58u                   $ 10 fF, the same for the xmp gate; 20 fF rings
+xcmy  y    ENAB cap_cmim w=1.83u l=1.83u                   $ 5 fF, the same for the xmp gate
 * power-down ties: with the bias off these nodes sit between devices that are
 * all off, and the operating point finds no DC path for them.  The tail and
 * well go to VSS, so the pair stays off with its inputs at VSS.

@@ -72,3 +72,28 @@ def test_datasheet_row_names_its_source():
     assert lines[3] == "| s | <= 0.25 LSB (stretch) |  |  |  | no figure | listed |"
     with pytest.raises(ValueError, match="not in the configuration"):
         rt.datasheet_table(specs, values, set(), {})
+
+
+def test_model_tables_from_printed_figures(tmp_path):
+    for n, corner in enumerate(rt.CORNERS):
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        lines = ["model.py: macro ngspice exit 0, 1.0 s CPU"]
+        for code in rt.MODEL_CODES:
+            lines += [f"model_inl_{code}_lsb = {0.01 * n}", f"macro_inl_{code}_lsb = {-0.02 * n}"]
+        for name in ("inl_diff_lsb", "dnl_lsb", "array_dnl_lsb", "array_dnl_samples",
+                     "handover_code_up", "vl_v", "vh_v", "c_pt_ff", "c_px_ff", "ktc_estimate_uv"):
+            lines.append(f"{name} = {n + 1}")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    inl, other = rt.model_tables(tmp_path)
+    assert inl.splitlines()[2] == "| 8 | 0.000 | -0.000 | 0.010 | -0.020 | 0.020 | -0.040 |"
+    assert "| Largest INL difference (LSB) | 1.000 | 2.000 | 3.000 |" in other
+    (tmp_path / "model" / "ff_hot" / "command.log").write_text("inl_diff_lsb = x\n")
+    with pytest.raises(ValueError):
+        rt.model_tables(tmp_path)
+
+
+def test_printed_figures_empty_fails(tmp_path):
+    (tmp_path / "command.log").write_text("model.py: nothing printed\n")
+    with pytest.raises(ValueError, match="no figures"):
+        rt.printed_figures(tmp_path / "command.log")

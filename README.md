@@ -73,8 +73,10 @@ The table is written by `tools/results_table.py` from the `spec/values.csv` of a
 bias and shifters are simulated from their schematics and the array from its extracted layout,
 with the sequencer RTL under d_cosim, at tt (3.3 V, 25 C), ss_cold (3.0 V, -40 C) and ff_hot
 (3.6 V, 125 C). The model rows (model_agreement, array_dnl_mismatch and the project's own
-model_dnl) were added after that run, so the table holds no figure of the Python model; their
-figures from signoff sim runs are in the design review record (section 8). A row marked open
+model_dnl) come from the Python model with its parameters from block runs at the same corner,
+the logic and flow rows from the sequencer in Icarus and through the stock OpenROAD flow. The
+datasheet (`doc/datasheet.md`) has the same table with what each figure was simulated on, the
+model's INL against the transistors' and the main curves. A row marked open
 stands in `signoff/pending` with its best figure and its attempts; only signoff's own last line,
 SIGNOFF PASS, signs a configuration off.
 

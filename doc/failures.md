@@ -137,3 +137,7 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 
 74. **ampp's release left the xmp gate 0.3 V high.** Probed in one update (131 to 132 at ss_cold): when ENA rises, the parked gp (at VDD) joins y, which jumps from 2.14 to 2.45 V, and xmp is off for 20 ns; x, joined to the parked gn, falls from 0.708 to 0.55 V and is still 40 mV low at 30 ns. OUT dips 1.6 LSB; then y comes back first and undershoots (2.11 V) while x is still low, so xmp sources against a weak xmn and OUT rises 3.2 LSB, 2.2 over the new code. The 5 fF from y to ENAB returns 15 fC, a fraction of the charge that xmp's 24 um2 gate takes over the 0.9 V from VDD to its level. Trials on commit d4d969d with short handover windows (hand copies of the signoff sim deck of the handover bench, codes 131 to 134 up and 117 to 114 down, all on ampp; schematic followers, extracted array; worst excursion at tt / ss_cold / ff_hot): unchanged 2.03 / 2.23 / 1.58 LSB; 10 fF on y 1.52 / 1.74 / 1.76 LSB (x is then the one left short, over 1.3 to 1.8 LSB); 20 fF on y 11.5 LSB at ss_cold (rings); 10 fF on y with 130 fF on x 0.77 / 0.90 / 0.87 LSB; 10 fF with 150 fF on x 0.77 / 1.50 / 0.75 LSB. Codes 0 to 52 at tt (signoff sim of part 1 of sweep_up, same circuits): 2.21 LSB with 130 fF, 14 of 52 updates over 2 LSB, the worst at codes 3 to 9, and 1.43 LSB with 150 fF, none over 2 (2.61 LSB and 50 of 52 before). With 10 and 130 fF (signoff sim, schematic followers, extracted array): handover bench 1.73 LSB at ss_cold (met, 2.25 before) and 2.49 LSB at ff_hot (ampn's park, entry 75), and at tt the run stopped with "timestep too small" at 5.93 us, at the handover update's decision (entries 63 and 64); step bench 1.58 / 1.72 / 1.56 LSB, rise 0.573 / 0.668 / 0.521 us, fall 0.533 / 0.607 / 0.498 us (unchanged: the full-scale fall is ampn's); loop bench, ampp's phase margin 80.0 / 81.5 / 74.5 deg (80.6 / 81.7 / 75.1 before). With 10 and 150 fF (signoff sim, schematic followers, extracted array): handover bench 1.45 / 1.87 / 2.49 LSB, handover_dnl 0.017 / -0.011 / 0.094 LSB; the worst at ss_cold is ampn's release at code 116 and at ff_hot ampn's park at code 141; step bench 1.58 / 1.72 / 1.56 LSB, rise 0.573 / 0.670 / 0.521 us, fall 0.533 / 0.606 / 0.498 us; ampp's phase margin 79.7 / 81.5 / 74.2 deg. The candidate, 10 fF on y and 150 fF on x, was merged (commit c4856ad) and taken out again: the full sweep_up at tt (signoff sim of that commit) stopped in part 3 with "timestep too small" at 23.63 us, at the handover update's decision (entries 63 and 64), while sweep_down ran through (1.67 LSB, history_spread 0.025 LSB at ss_cold). Hand copies of that part's deck to 25 us: with the time step at 4.9, 4.8 or 4.7 ns in place of 5 ns the candidate ran through the decision, and the circuit with 5 and 100 fF ran through at all four steps; so the stop is the model's NaN at one step placement, and the committed circuit stays at 5 and 100 fF until the stops are mended. Not fixed: the handover row also needs ampn's park mended (entry 75), and the y capacitor returns C times the supply, not a charge that follows xmp's VSG, as the 20 fF trial shows.
 75. **ampn's park lowered OUT by 1.9 LSB at ff_hot.** Probed in one update (137 to 138 at ff_hot): when ENA falls, gn first rises from 0.663 to 0.696 V (the 4 um PMOS half of its gate switch gives more charge than the 2 um NMOS half takes back, and xsgn's 3 um2 gate couples ENAB's rise) while gp is already on its way to VDD, so xmn sinks up to 2.5 times its current as xmp turns off: OUT falls 1.5 LSB within 5 ns and stays 1.9 LSB low through HOLD; at the release OUT dips 0.5 LSB more. At ss_cold the release is the worst part instead: x is still 57 mV above its level at HOLD's fall (the park edge of the plate of the 260 fF return capacitor lifts x by 0.5 V, and only one bias unit through the replica pulls it back), xmp stays weak for 30 ns after the release, and OUT dips 2 LSB below its parked level. Trials on commit d4d969d with short handover windows (codes 137 to 140 up and 117 to 114 down, all on ampn; hand copies of the signoff sim deck; schematic followers, extracted array; worst excursion at tt / ss_cold / ff_hot): unchanged 1.45 / 1.70 / 2.48 LSB; xsgn at l = 5 um 1.92 LSB at tt, 1.42 at ff_hot, and at ss_cold the run stopped with "timestep too small" at 0.85 us, before the first window; without the PMOS half of gn's switch 1.65 / 2.26 / 1.18 LSB; that half at 2 um 1.78 LSB at ff_hot; both of these 1.47 LSB at ff_hot; without the PMOS half and without the 3 fF on y 1.45 LSB at ss_cold, 2.22 at ff_hot; without the 10 fF from ENA to OUT 1.33 LSB at tt, 2.46 at ff_hot (the park is 0.4 LSB smaller and the release dip 0.4 LSB deeper); 300 fF return capacitor 1.45 / 1.62 / 2.48 LSB; 220 fF with xsgn at 5 um 2.99 / 3.38 / 2.05 LSB; 300 fF with xsgn at 5 um 1.07 / 2.29 / 1.07 LSB; 340 fF with xsgn at 5 um 0.76 LSB at tt, and at ss_cold the same stop at 0.85 us; 300 fF with xsgn at 7 um 2.08 LSB at ss_cold, and without the PMOS half 2.13 LSB. Every change that parks xmn sooner mends ff_hot and leaves OUT higher before the release at ss_cold, where the release's dip then lies under the new code. Fix: none yet; the park wants xmn off sooner at ff_hot and the release wants x settled at ss_cold; a hold of x that can sink the plate's park charge within HOLD is the next step.
+
+## Convergence, again
+
+76. **The full-scale fall stopped at ff_hot.** In the fresh-clone CI run of commit d5dfa55 the step bench at ff_hot ended with "timestep too small" (named node xdut.xlok.x) at 4.250 us, 250 ns after the LOAD of code 0 from 255, while ampn slews OUT down and before TRK rises; with a time step of 4.9 ns in place of 5 ns it stopped at 4.246 us (signoff sim of the same commit). The same bench and circuits with the sequencer before entry 67 had run through (entry 66): the wake fix moves the first update's TRK by 20 ns, which moves every later step placement. The CI run's deck rerun with the copy of the kit's MOS model that prints terminal voltages over 10 V (entry 64) stopped at 4.254 us; its first print is xsp2, the PMOS of the trigger's current-starved inverter, with its source sp at 11.5 V in a Newton iterate, followed by the trigger's NOR inputs at 42 to 65 V and select's gates at -6.5 V, the same cascade as entry 64's. sp sits between xsp1, a bias-unit current source, and xsp2, and has only junction capacitance, so a Newton step can throw it as it threw o2. Fix: none yet; capacitors that hold sp and sn are the next step, which changes every step placement and needs the crossings again. The four step rows are listed open at ff_hot.

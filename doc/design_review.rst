@@ -255,19 +255,23 @@ trigger, the array extracted from its drawn layout), at tt / ss_cold / ff_hot.
        49).  The tails are no longer steered: a parked first stage drives its
        mirror diode instead of x, so its mirror and tail keep their operating
        points (note 57).  The enable's edge capacitors return the large
-       output gate's charge (50 fF on ampn, 19.5 fF on ampp, note 58); 10 fF
-       from ampn's enable to OUT takes back the park of the triode PMOS at the
-       top code (note 59).
-     - ``excursion_peak`` (handover windows): 1.88 /
-       2.29 / 4.14 LSB;
-       ``excursion_peak_step``: 1.91 /
-       2.23 / 1.54
-       LSB; sweeps at tt 2.43 up,
-       1.91 down (limit 2).  Impulse
-       1.60 / 1.22 /
-       4.93 nV s (limit 5; 4.88 at ff_hot in the CI run of commit 419a0e5).  What is over 2 LSB
-       is listed as open: the edge capacitors return a fixed charge while the
-       gate's charge follows the corner (note 60).
+       output gate's charge (note 58); 10 fF from ampn's enable to OUT takes
+       back the park of the triode PMOS at the top code (note 59).  Each
+       follower's return capacitor has its far plate switched between the
+       rail and a replica of the large output gate, so the charge follows
+       the corner (260 fF in ampn, 100 fF in ampp; notes 65 and 66).
+     - Fresh-clone CI run of commit d5dfa55: ``excursion_peak`` (handover
+       windows) 2.03 / 2.25 / 2.49 LSB; ``excursion_peak_step`` 1.58 / 1.72
+       LSB at tt / ss_cold (the run at ff_hot stopped, failure note 76;
+       1.56 LSB with the earlier sequencer, note 66); sweeps at tt 2.61 up,
+       1.67 down (limit 2).  Impulse 1.94 / 1.85 / 3.51 nV s (limit 5).  What
+       is over 2 LSB is listed as open: ampp's release overshoot at tt and
+       ss_cold, and ampn's park at ff_hot, which lowers the floating OUT by
+       1.9 LSB (notes 74 and 75).  A variant of ampp (10 fF on y, 150 fF on
+       x) gave 1.45 / 1.87 / 2.49 LSB and 1.43 LSB over codes 0 to 52, but
+       its every-code sweep stopped at a handover decision, so it is not
+       committed (note 74).  Before these changes (CI run of commit
+       419a0e5): 1.88 / 2.29 / 4.14 LSB, the step 1.91 / 2.23 / 1.54 LSB.
    * - F4
      - high
      - The bias start-up figure divided a current by itself a little later,
@@ -631,6 +635,17 @@ one.  The CPU total is over the budget of about 200 CPU minutes (CI's machine
 may have 2 cores and CI has 120 minutes), and is listed in
 ``signoff/pending`` (``budget_run_time``) with its attempts.
 
+The fresh-clone CI run of commit d5dfa55, with the model, logic and flow
+benches and four planted faults, took 48 minutes 33 s and 316 CPU minutes
+(user 18,878 s, system 79 s), over the 45 minutes that CI must stay under.
+signoff starts the benches in the order of the rows: the handover, carry and
+offset runs at once, the sweeps 8 minutes in (they then ran 30 minutes), the
+model bench 22 minutes in and history, a project row, 32 minutes in; the
+planted faults run after every row (313 s, most of it the top bench at three
+corners for the termination fault).  Its only run that stopped was the step
+bench at ff_hot (failure note 76).  The run is listed in ``signoff/pending``
+(``budget_run_time``); it is the first thing to mend.
+
 6 Sequencer against its reference model
 =======================================
 
@@ -818,7 +833,9 @@ extracted array.
        C_pT (79.3 / 79.9 / 84.1 fF).
      - ``model_agreement``: 0.010 / 0.008 / 0.017 LSB (limit 0.2) over
        codes 8, 24 to 248; model INL 0.053 / 0.038 / 0.078 LSB against
-       the transistors' 0.043 / 0.033 / -0.073 LSB.
+       the transistors' 0.043 / 0.033 / -0.073 LSB.  With the followers of
+       notes 65 and 66, in the fresh-clone CI run of commit d5dfa55: 0.010 /
+       0.011 / 0.027 LSB.
    * - M2
      - medium
      - ampp's OUT at code 136 lies within 3 mV of VH at ff_hot, so a
@@ -873,6 +890,14 @@ extract the array again and rerun their row at every corner.
 ======
 
 What is not met, not built or over a block budget is in ``signoff/pending``,
-each with its best figure and the attempts made.  The stops at the trigger's
-decision (section 4) hold back chgtol 1e-13, the run-time lever that is left
-(13% on the step bench).
+each with its best figure and the attempts made.  Every row of the
+specification is now built, and every one is measured but the step rows at
+ff_hot.  Open are the excursion at the
+handover (``excursion_peak`` at every corner and ``excursion_peak_sweep_up``,
+six attempts, notes 49 to 60 and 65 to 75), the step rows at ff_hot, whose
+run stops in a Newton iterate on the trigger's starved-inverter source (note
+76), the run time (section 5), five block budgets whose rows hold, the
+window bench's stops at two crossings (section 4) and the resistor model's
+range warning in four offset samples.  The stops at the trigger's decision
+also hold back chgtol 1e-13, the run-time lever that is left (13% on the step
+bench).

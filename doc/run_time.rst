@@ -606,3 +606,15 @@ items only after 419a0e5), took 36 minutes 16 s and
 270 CPU minutes (user 16,123 s, system 51 s), with the same verdicts.  Both
 are over the budget of about 200 CPU minutes, which stays open in
 ``signoff/pending`` (``budget_run_time``).
+
+The fresh-clone CI run of commit d5dfa55 added the model bench (about 4 CPU
+minutes a corner, 229 s of it the macro at the major deck's 16 codes), the
+model alone, the logic bench (seconds), the flow bench (about 2 minutes on 2
+cores) and three planted faults, and the followers of failure notes 65 and
+66.  It took 48 minutes 33 s on 8 cores and 316 CPU minutes (user 18,878 s,
+system 79 s).  From the file times of its run folders: signoff starts the
+benches in the order of the rows, so the sweeps began 8 minutes into the
+sign-off and ran 30 minutes, history (a project row) began 32 minutes in,
+and the faults ran last for 313 s, most of it the top bench at three corners
+for the termination fault.  Levers not yet tried: history in parallel parts,
+as the sweeps are, and a cheaper transistor row for the termination fault.

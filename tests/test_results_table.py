@@ -52,11 +52,15 @@ def test_garbled_or_missing_input_fails(tmp_path):
 def test_sources_of_decks_and_commands(tmp_path):
     (tmp_path / "macro.sp").write_text("* m\n.include netlist/robrail.spice\n")
     (tmp_path / "block.sp").write_text("* b\n.include ../cells/ampn.spice\n")
+    (tmp_path / "benches/include").mkdir(parents=True)
+    (tmp_path / "benches/include/up.spice").write_text(".include netlist/robrail.spice\n")
+    (tmp_path / "nested.sp").write_text("* n\n.include benches/include/up.spice\n")
     config = tmp_path / "c.toml"
     config.write_text('[[bench]]\nname = "m"\ndeck = "macro.sp"\n'
                       '[[bench]]\nname = "b"\ndeck = "block.sp"\n'
+                      '[[bench]]\nname = "n"\ndeck = "nested.sp"\n'
                       '[[bench]]\nname = "logic"\ncommand = "x"\n')
-    assert rt.sources(config, tmp_path) == {"m": rt.MACRO, "b": "schematic",
+    assert rt.sources(config, tmp_path) == {"m": rt.MACRO, "b": "schematic", "n": rt.MACRO,
                                             "logic": "RTL in Icarus"}
     config.write_text('[[bench]]\nname = "other"\ncommand = "x"\n')
     with pytest.raises(ValueError, match="no source"):

@@ -102,6 +102,8 @@ COMMAND_SOURCES = {"sweep_up": MACRO, "sweep_down": MACRO,
                    "model_alone": "model (schematic block runs, extracted array)",
                    "logic": "RTL in Icarus",
                    "flow": "routed netlist (OpenROAD)"}
+# rows of a bench that are not what the rest of it is
+ROW_SOURCES = {"array_dnl_mismatch": "model (schematic block runs, extracted array)"}
 
 
 def sources(config, root=ROOT):
@@ -111,6 +113,12 @@ def sources(config, root=ROOT):
         name = bench["name"]
         if "deck" in bench:
             deck = (root / bench["deck"]).read_text()
+            # one level of the decks' own include files
+            for line in deck.splitlines():
+                words = line.split()
+                if len(words) == 2 and words[0].lower() == ".include" \
+                        and words[1].startswith("benches/include/"):
+                    deck += (root / words[1]).read_text()
             out[name] = MACRO if "netlist/robrail.spice" in deck else "schematic"
         elif name in COMMAND_SOURCES:
             out[name] = COMMAND_SOURCES[name]
@@ -137,8 +145,9 @@ def datasheet_table(specs, values, pending, benches):
         bench = spec["figure"].split(".")[0]
         if bench not in benches:
             raise ValueError(f"row {spec['name']}: bench {bench} not in the configuration")
+        source = ROW_SOURCES.get(spec["name"], benches[bench])
         lines.append(f"| {spec['name']} | {limit} | " + " | ".join(cells)
-                     + f" | {benches[bench] if got else 'no figure'} | "
+                     + f" | {source if got else 'no figure'} | "
                      + ("listed" if spec["name"] in pending else "") + " |")
     return "\n".join(lines)
 

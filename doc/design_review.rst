@@ -654,7 +654,8 @@ from the ports table and the Update, Sleep and wake paragraphs of the
 architecture as a schedule of CLK edges from each update's start.  The
 ``logic`` bench (``benches/logic.py``) runs it beside the sequencer on the
 same inputs and compares all seven outputs at every falling CLK edge and
-2 ns after each fall of EN or RSTN: every code once in a seeded order, LOAD
+5 ns after each fall of EN or RSTN (in place of a falling edge within those 5 ns,
+L6): every code once in a seeded order, LOAD
 to LOAD at 100 ns at every phase 3 to 17 ns after a rising CLK edge and at
 100 to 700 ns at three phases, D changing 3 to 10 ns
 either side of LOAD, LOAD and EN pulses with CLK stopped, EN pulses of 5, 12
@@ -705,7 +706,8 @@ step seen on the same edge take the step's code.
        benches have not been rerun since.
      - ``logic_bench``: 0 failures in 715,981 checks (715,295 against the
        model, 686 hand-written), with the direct check that TRK never rises
-       before 25 cycles after PD fell.
+       before 25 cycles after PD fell; 0 in 713,677 (712,991 and 686) with
+       the compares of L6, in the fresh-clone CI run of commit d5dfa55.
    * - L2
      - high
      - Planted fault ``sleep_no_async_set`` (``tests/faults``): the sleep

@@ -677,7 +677,12 @@ flops; the update's reset lasts three cycles (RESET_CYCLES; the Update
 paragraph says two) after one cycle of park; the wake's reset is PD's fall
 cycle and three more; TSEL is taken where the update starts (the park, with
 HOLD already high) and on the first edge after PD falls; a LOAD and a TCK
-step seen on the same edge take the step's code.
+step seen on the same edge take the step's code.  The model's capture of D at
+LOAD and its TCK counter are written as the architecture words them, a flag
+toggled in the strobe's own domain, and have the same structure as the
+sequencer's (a search for repeated code pairs them); a slip shared by both
+there would pass, so the hand-written checks of the codes on the plates
+(every code, both saturations, presets) stand beside the model for them.
 
 .. list-table::
    :header-rows: 1

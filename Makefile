@@ -38,12 +38,16 @@ netlist/robrail.spice: xschem/robrail.sch $(SYMBOLS) xschem/xschemrc
 xschem/robrail.sch $(SYMBOLS) &: xschem/make_top.py $(wildcard cells/*.spice)
 	$(PYTHON) xschem/make_top.py
 
-# the drawn array core, with the kit's PCells (KLayout's Python); never committed
+# the drawn array core, with the kit's PCells (KLayout's Python); never committed.
+# The kit's PCell library writes and removes a file of a fixed name in /tmp
+# when it loads, so two builds at once (two planted faults that redraw the
+# array) break each other: each build holds a lock while it draws.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+PCELL_LOCK     ?= /tmp/robrail_pcell.lock
 layout: build/layout/array.gds
 
 build/layout/array.gds: layout/array.py layout/array_placement.txt cells/array.spice
-	$(KLAYOUT_PYTHON) layout/array.py $@
+	flock $(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/array.py $@
 
 # the extracted array that the macro's benches simulate: Magic's netlist from
 # signoff's own extraction, with each transistor's parallel fingers merged

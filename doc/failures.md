@@ -141,3 +141,4 @@ Each entry is a failure met while building robrail, with its cause and the fix t
 ## Convergence, again
 
 76. **The full-scale fall stopped at ff_hot.** In the fresh-clone CI run of commit d5dfa55 the step bench at ff_hot ended with "timestep too small" (named node xdut.xlok.x) at 4.250 us, 250 ns after the LOAD of code 0 from 255, while ampn slews OUT down and before TRK rises; with a time step of 4.9 ns in place of 5 ns it stopped at 4.246 us (signoff sim of the same commit). The same bench and circuits with the sequencer before entry 67 had run through (entry 66): the wake fix moves the first update's TRK by 20 ns, which moves every later step placement. The CI run's deck rerun with the copy of the kit's MOS model that prints terminal voltages over 10 V (entry 64) stopped at 4.254 us; its first print is xsp2, the PMOS of the trigger's current-starved inverter, with its source sp at 11.5 V in a Newton iterate, followed by the trigger's NOR inputs at 42 to 65 V and select's gates at -6.5 V, the same cascade as entry 64's. sp sits between xsp1, a bias-unit current source, and xsp2, and has only junction capacitance, so a Newton step can throw it as it threw o2. Fix: none yet; capacitors that hold sp and sn are the next step, which changes every step placement and needs the crossings again. The four step rows are listed open at ff_hot.
+77. **A planted fault's build failed in one CI run and not in the next.** In the fresh-clone CI run of commit c1a4c69 the fault cterm_whole_unit_top was refused as "the fault's build failed": its `make -B layout` stopped in the kit's PCell library, which at import writes and then removes a file of a fixed name in /tmp (via_stack_code_pre.py); the two termination faults redraw the array at the same time, and one build removed the other's file. The run of commit d5dfa55 had passed all four faults. Six drawings of the array started at once on this machine: one of six failed the same way (bondpad_code_pre.py); with each drawing under `flock` on one lock file, six of six and three of three `make -B layout` at once passed. Fix: the Makefile draws the array under that lock, and `.ci/run` installs util-linux where flock is missing.

@@ -644,7 +644,12 @@ model bench 22 minutes in and history, a project row, 32 minutes in; the
 planted faults run after every row (313 s, most of it the top bench at three
 corners for the termination fault).  Its only run that stopped was the step
 bench at ff_hot (failure note 76).  The run is listed in ``signoff/pending``
-(``budget_run_time``); it is the first thing to mend.
+(``budget_run_time``); it is the first thing to mend.  The fresh-clone run
+of commit c1a4c69, with the step rows listed, took 43 minutes 54 s and 314
+CPU minutes and gave the same figures; one planted fault's rebuild of the
+array failed there, in a race in the kit's PCell library (failure note 77),
+so its verdict was SIGNOFF FAIL.  The Makefile now draws under a lock; no
+fresh-clone run has been made since.
 
 6 Sequencer against its reference model
 =======================================

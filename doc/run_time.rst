@@ -618,3 +618,8 @@ sign-off and ran 30 minutes, history (a project row) began 32 minutes in,
 and the faults ran last for 313 s, most of it the top bench at three corners
 for the termination fault.  Levers not yet tried: history in parallel parts,
 as the sweeps are, and a cheaper transistor row for the termination fault.
+
+The fresh-clone CI run of commit c1a4c69 (open items only after d5dfa55)
+took 43 minutes 54 s and 314 CPU minutes (user 18,775 s, system 76 s), with
+the same figures; its faults ended after 23 s, because one fault's rebuild of
+the array failed (failure note 77) and its top bench did not run.

@@ -47,8 +47,9 @@ ss_cold / ff_hot.
        class-AB bias sources; systematic difference trimmed by mirror width.
        The pairs were then cut to a third of their area for the charge on T
        (F1).
-     - ``offset_difference`` (3 sigma of 50 samples at tt):
-       0.595 LSB (limit 0.75).  A 300-sample run while
+     - ``offset_difference`` (3 sigma of 50 samples at tt, the end
+       of larger magnitude): -0.609 LSB, other end 0.527 (limit 0.75;
+       CI run of commit 233a745).  A 300-sample run while
        designing is recorded with the pending row ``budget_offset_sigma``.
    * - R3
      - high
@@ -184,8 +185,9 @@ ss_cold / ff_hot.
      - The offset difference is measured at VDD/2, where no handover
        happens.
      - The offset bench also measures at 0.44 VDD and 0.53 VDD.
-     - ``offset_difference_vl`` / ``_vh``: 0.592 /
-       0.597 LSB at 3 sigma of 50 samples at tt.
+     - ``offset_difference_vl`` / ``_vh``: -0.612 /
+       -0.608 LSB at 3 sigma of 50 samples at tt, the end of larger
+       magnitude (CI run of commit 233a745).
    * - S6
      - medium
      - ampn's budget let codes 249 to 255 clip at ss_cold.
@@ -941,6 +943,12 @@ extract the array again and rerun their row at every corner.
      - Core on a switched 1.2 V rail, CLK gated, the code kept always-on
        (failure note 78).
      - ``sleep_current``: 1.26 uA at ff_hot (signoff sim).
+   * - G2
+     - low
+     - Four datasheet statements read wider than their runs.
+     - Offset rows print both ends; active current, excursion and
+       settling statements name their pattern, steps and nominal devices.
+     - ``tests/test_results_table.py``; datasheet sections 1 to 3, 5, 9.
 
 10 Open
 =======

@@ -101,3 +101,22 @@ def test_printed_figures_empty_fails(tmp_path):
     (tmp_path / "command.log").write_text("model.py: nothing printed\n")
     with pytest.raises(ValueError, match="no figures"):
         rt.printed_figures(tmp_path / "command.log")
+
+
+def test_both_ends_print_the_larger_magnitude_in_either_order(tmp_path):
+    where = '"tt, 3sigma of 50 samples"'
+    spec = [{"name": "d", "min": -0.75, "max": 0.75, "unit": "LSB", "samples": 50,
+             "statistic": "3sigma"}]
+    for first, second in (("-0.61", "0.53"), ("0.53", "-0.61")):
+        p = write(tmp_path, HEAD + f"d,{where},{first},LSB,schematic\nd,{where},{second},LSB,schematic\n")
+        line = rt.table(spec, rt.read_values(p), set()).splitlines()[2]
+        assert "| tt, 3sigma of 50 samples: -0.61 (other end 0.53) |  |  |" in line
+    p = write(tmp_path, HEAD + f"d,{where},0.7,LSB,schematic\nd,{where},-0.2,LSB,schematic\n")
+    assert rt.figure_text(rt.read_values(p)["d"]["tt, 3sigma of 50 samples"][0]) \
+        == "0.7 (other end -0.2)"
+
+
+def test_a_where_lands_in_the_column_of_its_corner():
+    got = {"ff_hot, 3sigma of 9 samples": (0.4, "schematic"), "tt": (0.1, "schematic")}
+    assert rt.corner_cells(got) == ["0.1", "", "ff_hot, 3sigma of 9 samples: 0.4"]
+    assert rt.corner_cells({"every code": (2.0, "schematic")}) == ["every code: 2", "", ""]

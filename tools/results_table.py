@@ -45,7 +45,11 @@ def limit_text(spec):
 
 
 def read_values(path):
-    """{row: {where: (value, netlist)}} from signoff's values.csv."""
+    """{row: {where: (value, netlist)}} from signoff's values.csv.
+
+    A row judged at both ends of a statistic (mean -3 sigma and mean +3 sigma)
+    has two figures under one where; both are kept, as a tuple of values.
+    """
     with open(path, newline="") as f:
         reader = csv.DictReader(f)
         need = {"row", "where", "value", "unit", "netlist"}
@@ -54,10 +58,38 @@ def read_values(path):
         out = {}
         for line in reader:
             value = float(line["value"])        # a garbled figure raises
-            out.setdefault(line["row"], {})[line["where"]] = (value, line["netlist"])
+            where = out.setdefault(line["row"], {})
+            if line["where"] in where:
+                old, netlist = where[line["where"]]
+                old = old if isinstance(old, tuple) else (old,)
+                where[line["where"]] = (old + (value,), netlist)
+            else:
+                where[line["where"]] = (value, line["netlist"])
     if not out:
         raise ValueError(f"{path}: no figures")
     return out
+
+
+def figure_text(value):
+    """One figure, or for both ends of a statistic the end of larger magnitude
+    (the row's figure) with the other end beside it."""
+    if not isinstance(value, tuple):
+        return f"{value:.4g}"
+    ends = sorted(value)
+    big = ends[0] if abs(ends[0]) > abs(ends[-1]) else ends[-1]
+    other = ends[-1] if big == ends[0] else ends[0]
+    return f"{big:.4g} (other end {other:.4g})"
+
+
+def corner_cells(got):
+    """The text of each corner's cell; a where that is not a corner name goes to
+    the column of the corner that it starts with, labelled with the whole where."""
+    cells = {c: figure_text(got[c][0]) for c in CORNERS if c in got}
+    for where in sorted(w for w in got if w not in CORNERS):
+        corner = next((c for c in CORNERS if where.startswith(c + ",")), CORNERS[0])
+        text = f"{where}: {figure_text(got[where][0])}"
+        cells[corner] = "; ".join(t for t in (cells.get(corner), text) if t)
+    return [cells.get(c, "") for c in CORNERS]
 
 
 def pending_rows(path):
@@ -75,16 +107,8 @@ def table(specs, values, pending):
     lines = [head, "|" + "---|" * (len(CORNERS) + 5)]
     for spec in specs:
         got = values.get(spec["name"], {})
-        cells, froms = [], set()
-        for corner in CORNERS:
-            hit = got.get(corner)
-            cells.append(f"{hit[0]:.4g}" if hit else "")
-            if hit:
-                froms.add(hit[1])
-        extra = sorted(w for w in got if w not in CORNERS)
-        if extra:
-            cells[0] = cells[0] or "; ".join(f"{w}: {got[w][0]:.4g}" for w in extra)
-            froms |= {got[w][1] for w in extra}
+        cells = corner_cells(got)
+        froms = {hit[1] for hit in got.values()}
         unit = spec.get("unit", "")
         if spec.get("samples"):
             unit += f", {spec.get('statistic', 'every sample')} of {spec['samples']}"
@@ -133,10 +157,7 @@ def datasheet_table(specs, values, pending, benches):
     lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
     for spec in specs:
         got = values.get(spec["name"], {})
-        cells = [f"{got[c][0]:.4g}" if c in got else "" for c in CORNERS]
-        extra = sorted(w for w in got if w not in CORNERS)
-        if extra:
-            cells[0] = cells[0] or "; ".join(f"{got[w][0]:.4g}" for w in extra)
+        cells = corner_cells(got)
         unit = spec.get("unit", "")
         limit = f"{limit_text(spec)} {unit}".strip()
         if spec.get("samples"):

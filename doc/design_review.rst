@@ -960,6 +960,6 @@ handover (``excursion_peak`` at every corner and ``excursion_peak_sweep_up``,
 six attempts, notes 49 to 60 and 65 to 75), the run time (section 5), six
 block budgets whose rows hold, the window bench's stops at two crossings
 (section 4) and the resistor model's range warning in four offset samples.
-chgtol 1e-13, the tolerance lever that is left (12 to 16% on the handover
-and wake benches), has not yet been run on every bench since the ties of
-note 76 ("Run time of the whole-macro benches", section 8).
+chgtol 1e-13 ran every whole-macro bench at its corners through with 16.5%
+fewer points and is committed ("Run time of the whole-macro benches",
+section 10); the rest of the cut must come from fewer 3.3 V edges an update.

@@ -709,6 +709,65 @@ and the planted faults (446 s against 313 s).  The fresh-clone run of commit 3e6
 later the same night.
 
 What the run needs is a cut of more than half of its CPU, which only fewer
-solver points an update can give (sections 5 and 7): the update's seven
-3.3 V edges, and chgtol 1e-13 once its stress runs on every deck are
-complete (section 8).
+solver points an update can give (sections 5 and 7): chgtol 1e-13 gives a
+sixth (section 10), and the rest must come from the update's seven 3.3 V
+edges.
+
+10 chgtol 1e-13 on every whole-macro bench
+==========================================
+
+Every bench that includes ``benches/include/macro.spice`` (sweep_up and
+sweep_down, carry, history, handover, major, model, top, bottom, step, wake,
+droop and supply) was run by ``signoff sim signoff/robrail.toml BENCH
+--corner C -j 1`` at each corner at which CI runs it, 32 runs, on a copy of
+commit 9eefe11 (the circuit of commit 233a745) with chgtol 1e-13 in that
+file, at the committed time step of 5 ns, one tree a corner, up to nine
+ngspice processes on the 8 cores (schematic leaves, extracted array).  The
+window, offset, loop, start-up, charge and power-up decks do not include the
+file and are unchanged.  Points are the accepted time points ("No. of Data
+Rows") against the same runs of the fresh-clone CI run of commit 233a745 at
+chgtol 5e-14; points are compared rather than CPU, since the machine's speed
+moved by a quarter between evenings (section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points, 5e-14 to 1e-13 (all corners)
+     - Largest change of a figure
+   * - sweep_up, sweep_down (tt)
+     - 528,303 to 434,864 (-17.7%)
+     - DNL 0.0002 LSB; excursion 0.007 LSB; impulse 0.033 nV s
+   * - carry
+     - 165,516 to 139,255 (-15.9%)
+     - carry_dnl 0.003 LSB
+   * - history
+     - 82,425 to 68,188 (-17.3%)
+     - history_spread 0.011 LSB (ff_hot, 0.028 against 0.039)
+   * - handover
+     - 73,670 to 60,987 (-17.2%)
+     - excursion_peak 0.12 LSB (ss_cold, 2.33 against 2.21); DNL 0.0044 LSB
+   * - major, model
+     - 131,213 to 112,327 (-14.4%)
+     - major_inl 0.0017 LSB; model_agreement 0.0019 LSB
+   * - top, bottom
+     - 60,989 to 50,709 (-16.9%)
+     - fullscale_error 0.0055 LSB; DNL 0.0017 LSB
+   * - step, wake
+     - 54,986 to 47,184 (-14.2%)
+     - settling 0.002 us; wake_vs_load 0.006 LSB; excursion 0.005 LSB
+   * - droop, supply
+     - 32,176 to 29,551 (-8.2%)
+     - sleep_current 0.013 uA (1.274 against 1.261); active 0.1 uA
+
+All 32 runs ran through; the only rows missed are the two excursion rows
+already listed open.  In all, 1,129,278 points became 943,065 (-16.5%).
+The runs took 28,958 s (483 CPU minutes) together, on an evening when the
+machine ran slower than in the CI run of commit 233a745, so CPU against
+that run says nothing; per point, the solver's iterations change little
+(section 8: 12 to 16% fewer iterations on handover and wake).  Other step
+placements were run for handover, wake and major only (section 8, set B,
+25 runs).  The excursion figure moves by up to 0.12 LSB with the tolerance,
+so the excursion rows' figures carry about that much of the solver's error.
+chgtol 1e-13 is committed in ``benches/include/macro.spice``; the power-up
+decks keep 5e-14.

@@ -27,13 +27,13 @@ Cload out 0 5p
 * "timestep too small".  convstep, convabsstep: the CLK bridge no longer limits
 * its input's step per Newton iteration (a quarter of all iterations, same
 * points and figures).  No option adds elements: every node that power-down leaves between
-* devices that are all off has a tie in its cell.  chgtol = 5e-14: the
+* devices that are all off has a tie in its cell.  chgtol = 1e-13: the
 * truncation-error test takes reltol * max(|q|, chgtol) as a charge's
 * tolerance, so reltol = 1e-4 with the default chgtol of 1e-14 had cut that
 * floor for small nodes to a tenth of SPICE's default product (1e-3 * 1e-14).
-* 5e-14 gives half of it back and keeps reltol's tighter Newton test: a third
-* fewer iterations, levels and handover DNL within 0.02 LSB (Run time of the
-* whole-macro benches, Levers).  chgtol = 1e-13 saved 42% but stopped one
-* handover run with "timestep too small" at the handover; 1e-12 stopped the
-* step bench.
-.option method=gear reltol=1e-4 chgtol=5e-14 klu convstep=100 convabsstep=100
+* 1e-13 gives it back and keeps reltol's tighter Newton test.  Against 5e-14,
+* every whole-macro bench at its corners takes 16.5% fewer points, levels and
+* DNL move by under 0.012 LSB and the excursion by up to 0.12 LSB (Run time
+* of the whole-macro benches, section 10).  Before the ties of failure note
+* 76 it stopped runs at the trigger's decision; 1e-12 still stops wake runs.
+.option method=gear reltol=1e-4 chgtol=1e-13 klu convstep=100 convabsstep=100

@@ -23,7 +23,8 @@ Xlogic clk rstn en load tm tck tdir tsel1 tsel0 d7 d6 d5 d4 d3 d2 d1 d0
 Xdut vdd 0 vddl vref out lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lrst_n ltrk lfn lfp lpd_n lhold_n
 + vddls lrailok robrail
 Cload out 0 5p
-* as in the other whole-macro decks (no option that adds elements, chgtol as there)
+* as in the other whole-macro decks (no option that adds elements), but chgtol
+* stays at 5e-14: the power-up decks have not been run at the other decks' 1e-13
 .option method=gear reltol=1e-4 chgtol=5e-14 klu convstep=100 convabsstep=100
 
 * latch starting states: way = 1 or 0, set by the deck

@@ -671,6 +671,15 @@ benches", section 9, has the sweep part's CPU alone.  The fresh-clone run of com
 machine later the same night: the run time also moves by about a fifth with
 the machine's speed.
 
+The fresh-clone CI run of commit 75024c5 (chgtol 1e-13 in the whole-macro
+decks; "Run time of the whole-macro benches", section 10) took 90 minutes
+38 s and 588 CPU minutes (user 35,057 s, system 196 s), with the same
+verdicts and the four faults caught (560 s).  Its whole-macro runs took
+16.5% fewer solver points than those of commit 233a745, and every bench ran
+about a fifth longer from its log's creation to its last change (the sweeps
+55 minutes, carry 37 to 41), so the machine ran slower per point that
+evening.
+
 6 Sequencer against its reference model
 =======================================
 

@@ -771,3 +771,34 @@ placements were run for handover, wake and major only (section 8, set B,
 so the excursion rows' figures carry about that much of the solver's error.
 chgtol 1e-13 is committed in ``benches/include/macro.spice``; the power-up
 decks keep 5e-14.
+
+Part 2 of sweep_up, from the folders of the two fresh-clone CI runs of the
+same circuit (commit 3e648b8 at 5e-14 and commit 75024c5 at 1e-13), was
+then run by hand the same evening, the two at once on an otherwise idle
+machine, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - CPU (s)
+     - Iterations
+     - Points
+   * - 5e-14
+     - 1,514
+     - 236,261
+     - 52,598
+   * - 1e-13
+     - 1,265
+     - 197,272 (-16.5%)
+     - 43,386 (-17.5%)
+
+The 5e-14 deck gives the same iterations as in section 9, where it took
+1,082 s: the machine ran 40% slower per iteration on this evening.  The
+fresh-clone CI run of commit 75024c5 took 90 minutes 38 s on 8 cores and
+588 CPU minutes (user 35,057 s, system 196 s), with the figures of the
+table above and the same verdicts; at the speed of section 9's evening its
+CPU would be about 420 minutes (588 times 1,082 / 1,514), against 493
+measured for commit 233a745.  The budget of 180 CPU minutes and 35 minutes
+stays open; the lever left is fewer 3.3 V edges an update (sections 5
+and 7).
